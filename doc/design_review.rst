@@ -1,0 +1,70 @@
+Design review
+=============
+
+The plan of the reference and the bias bank was reviewed against the requirements and the locked limits before any block was drawn. Each finding below gives the case that failed, how serious it is, what the plan now does about it, and the test or run that shows it is handled. Where the part that covers a finding is not built yet, the entry names that part by its place in the build order, and the finding stays open on signoff/pending under that part's rows.
+
+The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code and the reference schematic, (3) the trim ladders and the calibration routine, (4) the MOS and rppd primitives with the own checks, (5) the reference layout with its faults, (6) corners, mismatch and crossings on the extracted reference, (7) the bias bank, (8) symbol, LEF, Verilog-A model and datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up settling measured against the final VREF of the same transient. With the pull-down removed the core stays near 0 V, the 1% band is nanovolts wide and the row reads 0 us, so the fault passes. A core stuck at 0.3 V also settles, and the 1 ms ramp gives a negative time.
+     - blocker
+     - Settling is judged against the running VREF from a plain operating point of the same corner, sample and codes, which must lie within 10% of 0.800 V. The time is clamped at 0, and a VREF that never enters the band reads the length of the transient.
+     - startup bench (part 2); fault startup_pulldown_removed (part 5)
+   * - 2
+     - The core has low-current states at about 40% (tt) to 56% (ss_cold) of nominal, where an offset or mirror error of the wrong sign holds it. A start-up that lets go below 50% leaves VREF at 0.2 V to 0.4 V in about half of the samples.
+     - serious
+     - The pull-down stays on until the core passes about 70% of nominal at every corner, and turns fully off at ff_hot and 3.6 V. R1a may be drawn about 3% above R1b.
+     - startup_zero_state_mc and startup_off_mc (part 2); the ss_cold crossing run (part 6)
+   * - 3
+     - Under a layout fault only nets labelled in the top cell can be reached. An initial condition on an unlabelled gate line is dropped with a warning, the transient starts from the running state, and the fault passes.
+     - serious
+     - Every net the start-up bench forces or probes is labelled on metal in the top cell, and the bench checks at time zero that the gate line starts within 10 mV of VDD.
+     - startup bench (part 2); signoff's faults check on the layout (part 5)
+   * - 4
+     - TC, line regulation and IZTC TC came only from the calibration command. A line figure in V/V, or a box TC divided by twice the nominal, would pass unseen.
+     - serious
+     - fixed_code measures VREF, box TC and line regulation with .meas at fixed codes, trimmed prints the same at the same codes, and a test holds each pair within 5% at tt. A test compares the ratio choice with a search over all eight codes.
+     - fixed_code bench (part 2); calibration tests (part 3)
+   * - 5
+     - With R2 in plain rppd, IZTC = VREF/R2 drifts by about -180 ppm/C once VREF is flat, so it is not a zero-TC current.
+     - serious
+     - R2 is rppd with a series rhigh part of about 7%, sized from the kit's tc1 values so that R2 has no first-order TC.
+     - sizing code (part 2); trimmed bench, iztc_tc row (part 3)
+   * - 6
+     - The sourcing outputs of the bias bank pass two mirrors. At 450 um2 NMOS and 180 um2 PMOS their 3 sigma is the whole 2% limit.
+     - serious
+     - The devices that every output shares are drawn at four times the unit area, which brings the sourcing path to about 1.3%.
+     - bank bench, src*_error_mc (part 7)
+   * - 7
+     - CI had no time budget, and on 2 cores the runs reached 50 to 75 minutes.
+     - serious
+     - Each bench has a budget, the 32 magnitude taps are read from one operating point, faults rebuild only what they touch, and no cell is signed off twice.
+     - .ci/run prints the time of each part; the timing table in doc/ci_timing.rst (part 1, kept current by each part)
+   * - 8
+     - The Verilog-A model had no process input, and process alone moves VREF by about 0.4% at the extreme corners.
+     - serious
+     - The model takes the process corner as an input, is fitted at all three corners, and has a fit residual of at most 0.25%.
+     - model bench (part 8)
+   * - 9
+     - A ratio trim range of 12% covers only about 2.3 sigma of the npn spread, so about half of all 40-sample draws hold a sample past an end code.
+     - minor
+     - The range is 16%, about 3 sigma of all linear errors, with a step of about 4.6%, and the box is then about 31 ppm/C.
+     - tc_mc (part 3)
+   * - 10
+     - The clamped settling times and kick_gate_v are correctly near zero, and signoff refuses a figure that seems to lack its unit's prefix.
+     - minor
+     - The startup bench lists those figures in as_printed.
+     - startup bench (part 2)
+
+The review also found these sound: the operating point and saturation of every device at the three corners, the PMOS input range of the op-amp, the loop polarity at every ratio code, the sensed-tap trim and its DNL, the tap trees and their leakage at 125 C, the distribution mirror sizes, the supply current, the magnitude trim range, the npn_dvbe window, the area estimate and the calibration resolution. Three notes were taken into the plan: ngspice keeps a mismatch sample across a reset only with ``.option seed``, the narrowed op-amp device must change its merged width by more than 1% for LVS to see it, and the calibration must exit 0 and print end codes on a broken chip.
+
+The npn_dvbe window was checked in part 1: the npn_array bench gives 1.0123 to 1.0407 on the extracted arrays at the three corners (``signoff run signoff/primitives.toml``).

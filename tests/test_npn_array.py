@@ -1,0 +1,94 @@
+# Common-centroid npn13G2 array
+
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from avegap import build
+
+CASES = sorted(Path("tests/cases").glob("npn_array_*.toml"))
+
+
+@pytest.fixture(scope="module", params=CASES, ids=lambda path: path.stem)
+def drawn(request, tech):
+    layout, cell, array = build.make(build.read_case(request.param), tech)
+    return layout, cell, array
+
+
+def assert_common_centroid(array, tech):
+    centroids = array.emitter_centroids(tech)
+    offset = centroids["1"].distance(centroids["2"])
+    print(f"{array.name}: centroids {centroids['1']} and {centroids['2']}, {offset * 1000:.1f} nm apart")
+    assert offset <= tech.grid, f"the groups' emitter centroids are {offset * 1000:.1f} nm apart"
+
+
+def test_at_least_two_sizes():
+    assert len(CASES) >= 2
+
+
+def test_groups_share_a_centroid(drawn, tech):
+    _, _, array = drawn
+    assert [group for _, group in array.instances].count("1") == 1
+    assert [group for _, group in array.instances].count("2") == 8
+    assert_common_centroid(array, tech)
+
+
+@pytest.mark.parametrize("step", [(2, 0), (0, -2), (1, 1)])
+def test_shifted_group_is_caught(tech, step):
+    layout, _, array = build.make(build.read_case(CASES[0]), tech)
+    centre = next(instance for instance, group in array.instances if group == "1")
+    centre.transform(db.DTrans(step[0] * tech.grid, step[1] * tech.grid))
+    with pytest.raises(AssertionError, match="apart"):
+        assert_common_centroid(array, tech)
+
+
+def test_ports_are_labelled_on_metal(drawn, tech):
+    layout, cell, array = drawn
+    labels = {}
+    for metal in ("Metal1", "Metal4"):
+        for shape in cell.shapes(layout.layer(*tech.layer(metal + ".text"))).each():
+            labels[shape.text_string] = metal
+    assert labels == {"C1": "Metal4", "B1": "Metal4", "E1": "Metal4",
+                      "C2": "Metal4", "B2": "Metal4", "E2": "Metal4", "VSS": "Metal1"}
+    assert sorted(port.name for port in array.ports) == sorted(labels)
+
+
+def test_ring_holds_the_whole_array(drawn, tech):
+    layout, cell, array = drawn
+    units = db.DBox()
+    for instance, _ in array.instances:
+        units += instance.dbbox()
+    hole = array.ring.hole
+    assert hole.contains(units.p1) and hole.contains(units.p2)
+
+
+def test_nplus_lies_near_a_substrate_tie(drawn, tech):
+    layout, cell, array = drawn
+
+    def flat(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
+
+    nplus = flat("Activ.drawing") - flat("pSD.drawing") - flat("NWell.drawing")
+    ties = (flat("Cont.drawing") & flat("pSD.drawing")) & flat("Activ.drawing")
+    assert not nplus.is_empty() and not ties.is_empty()
+
+    # Farthest N+ corner from its nearest tie contact
+    boxes = [polygon.bbox() for polygon in ties.each()]
+    worst = 0.0
+    for polygon in nplus.each():
+        for point in polygon.each_point_hull():
+            nearest = min(math.hypot(max(box.left - point.x, 0, point.x - box.right),
+                                     max(box.bottom - point.y, 0, point.y - box.top)) for box in boxes)
+            worst = max(worst, nearest * layout.dbu)
+    print(f"{array.name}: N+ lies at most {worst:.2f} um from a substrate tie")
+    assert worst <= tech.rule("LU_b")
+
+
+def test_unknown_size_fails():
+    from avegap.primitives.npn_array import NpnArray
+
+    for nx in (0, 1.5, 9):
+        with pytest.raises(ValueError):
+            NpnArray("bad", nx)

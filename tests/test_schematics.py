@@ -1,0 +1,27 @@
+# Typed-out array netlists
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+CASES = sorted(Path("tests/cases").glob("npn_array_*.toml"))
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
+def test_committed_netlist_is_the_generated_one(case):
+    text = subprocess.run([sys.executable, "schematics/npn_array.py", str(case)], check=True,
+                          capture_output=True, text=True).stdout
+    assert Path(f"schematics/{case.stem}.spice").read_text() == text
+
+
+@pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
+def test_nine_units_and_no_multiplier(case):
+    lines = Path(f"schematics/{case.stem}.spice").read_text().splitlines()
+    units = [line for line in lines if re.match(r"XQ\S* \S+ \S+ \S+ VSS npn13G2 Nx=\d$", line)]
+    assert len(units) == 9
+    assert sum(line.startswith("XQ1 C1 B1 E1 ") for line in units) == 1
+    assert not any(re.search(r"\bm\s*=", line, re.I) for line in lines)
+    assert lines[1] == f".subckt {case.stem} C1 B1 E1 C2 B2 E2 VSS"
