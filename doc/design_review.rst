@@ -48,7 +48,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - CI had no time budget, and on 2 cores the runs reached 50 to 75 minutes.
      - serious
      - Each bench has a budget, the 32 magnitude taps are read from one operating point, faults rebuild only what they touch, and no cell is signed off twice.
-     - .ci/run prints the time of each part; the timing table in doc/ci_timing.rst (part 1, kept current by each part)
+     - .ci/run prints the time of each part; the CI timing table in doc/ (part 1, kept current by each part)
    * - 8
      - The Verilog-A model had no process input, and process alone moves VREF by about 0.4% at the extreme corners.
      - serious
