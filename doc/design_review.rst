@@ -68,3 +68,33 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
 The review also found these sound: the operating point and saturation of every device at the three corners, the PMOS input range of the op-amp, the loop polarity at every ratio code, the sensed-tap trim and its DNL, the tap trees and their leakage at 125 C, the distribution mirror sizes, the supply current, the magnitude trim range, the npn_dvbe window, the area estimate and the calibration resolution. Three notes were taken into the plan: ngspice keeps a mismatch sample across a reset only with ``.option seed``, the narrowed op-amp device must change its merged width by more than 1% for LVS to see it, and the calibration must exit 0 and print end codes on a broken chip.
 
 The npn_dvbe window was checked in part 1: the npn_array bench gives 1.0123 to 1.0407 on the extracted arrays at the three corners (``signoff run signoff/primitives.toml``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the three cases below. Nothing was simulated for them, because none of the parts they concern is built yet. Each held for the plan as written, so each rule now stands in the description of its open row on signoff/pending, and the part that builds it must carry the case as a row or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The crossing runs used only each block's shortest bench, never startup. At ff, -40 C and 3.0 V the low-current region reaches about 60% of nominal, so a start-up that lets go at 55% leaves some samples dead, and supply, the shortest bench, passes a dead core at almost no current. A pull-down left partly on at ff with wcs resistors is also unseen, since only startup prints kick_gate_v.
+     - serious
+     - For bandgap_ref, the startup bench runs at every listed crossing, with the 40 samples at the cold ones, and is held to the locked start-up and kick_gate_v limits.
+     - not built yet: crossing runs (part 6), pending row avegap:study:crossings
+   * - S2
+     - The Verilog-A model was fitted at the three corners only, where process, temperature and supply change together. A model that keeps one VREF table per process and ignores temperature fits every word there and passes the 0.5% row, yet shows a flat line when you sweep tt from -40 C to 125 C at an end ratio code, where the real VREF moves by about 28 mV.
+     - serious
+     - Each process is fitted at several temperatures and supplies across the full ranges, and a row of the project holds the model to 0.5% at points off the three corners, such as tt at -40 C and 125 C.
+     - not built yet: model bench (part 8), pending row avegap:view:veriloga
+   * - S3
+     - Only the calibration command reports iztc_tc_ppm, and no second simulation checks it. A routine that takes IZTC as VREF over a constant R2 prints about 31 ppm/C even when the rhigh part of R2 is missing and the real current drifts by about -180 ppm/C.
+     - serious
+     - fixed_code also measures the box TC of the current through the IZTC pin, and a test holds trimmed's iztc_tc_ppm within 5% of it at the same codes.
+     - not built yet: fixed_code (part 2) and trimmed (part 3), pending row avegap:stretch:iztc_tc
