@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the reference and the bias bank was reviewed against the requirements and the locked limits before any block was drawn. Each finding below gives the case that failed, how serious it is, what the plan now does about it, and the test or run that shows it is handled. Where the part that covers a finding is not built yet, the entry names that part by its place in the build order, and the finding stays open on signoff/pending under that part's rows.
+Before any block was drawn, the plan of the reference and the bias bank went through a design review against the requirements and the locked limits, by reading, hand calculation and a few short ngspice runs of the kit's models. Each finding below gives the case that failed, how serious it is, what the plan now does about it, and the test or run that shows it is handled. Where the part that covers a finding is not built yet, the entry names that part by its place in the build order, and the finding stays open on signoff/pending under that part's rows.
 
 The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code and the reference schematic, (3) the trim ladders and the calibration routine, (4) the MOS and rppd primitives with the own checks, (5) the reference layout with its faults, (6) corners, mismatch and crossings on the extracted reference, (7) the bias bank, (8) symbol, LEF, Verilog-A model and datasheet.
 
