@@ -44,10 +44,10 @@ def via_array(cell, tech, lower, box):
     upper = METALS[METALS.index(lower) + 1]
     size, space, enclosure = via_rules(tech, lower)
     pitch = size + space
+    if min(box.width(), box.height()) < size + 2 * enclosure:
+        raise KitError(f"a {box.width():.3f} by {box.height():.3f} um box holds no {VIAS[lower, upper]}")
     columns = int((box.width() - 2 * enclosure - size) / pitch + 1e-6) + 1
     rows = int((box.height() - 2 * enclosure - size) / pitch + 1e-6) + 1
-    if columns < 1 or rows < 1 or box.width() < size + 2 * enclosure or box.height() < size + 2 * enclosure:
-        raise KitError(f"a {box.width():.3f} by {box.height():.3f} um box holds no {VIAS[lower, upper]}")
     left = tech.snap(box.center().x - ((columns - 1) * pitch + size) / 2, up=False)
     bottom = tech.snap(box.center().y - ((rows - 1) * pitch + size) / 2, up=False)
     for column in range(columns):

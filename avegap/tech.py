@@ -103,12 +103,3 @@ class Tech:
         steps = math.ceil(steps - 1e-9) if up else math.floor(steps + 1e-9)
         return round(steps * self.grid, 6)
 
-
-_default = None
-
-
-def default():
-    global _default
-    if _default is None:
-        _default = Tech()
-    return _default
