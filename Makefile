@@ -7,16 +7,33 @@ CASES := $(wildcard tests/cases/*.toml)
 CELLS := $(basename $(notdir $(CASES)))
 GDS := $(CELLS:%=build/gds/%.gds)
 NPN_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(wildcard tests/cases/npn_array_*.toml))
+SCHEMATICS := build/netlists/bandgap_ref.spice
 SOURCES := $(shell find avegap -name '*.py')
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/bandgap_ref.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all gds netlists test unit signoff clean
+.PHONY: all gds netlists sizing test unit signoff clean
 
-all: gds netlists
+all: sizing gds netlists
 
 gds: $(GDS)
 
-netlists: $(NPN_NETLISTS)
+netlists: $(NPN_NETLISTS) $(SCHEMATICS)
+
+sizing: build/sizing/bandgap_ref_sizing.toml
+
+# Core sizing from the kit's models; prints its table
+build/sizing/bandgap_ref_sizing.toml: avegap/sizing.py avegap/tech.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m avegap.sizing --out $@
+
+# Schematic netlists from xschem in batch. xschem needs a .xschem folder in
+# HOME, which an empty CI home lacks.
+build/netlists/%.spice: schematics/%.sch
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # One layout per case file
 build/gds/%.gds: tests/cases/%.toml $(SOURCES)

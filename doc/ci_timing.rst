@@ -39,9 +39,45 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - under 10 minutes in all
      - 10.5 s
      - same run, faults check
+   * - ``python3 -m avegap.sizing`` (17 ngspice runs)
+     - none set
+     - 3.7 s
+     - the command on its own
+   * - xschem netlist of bandgap_ref
+     - none set
+     - under 1 s
+     - ``make build/netlists/bandgap_ref.spice``
+   * - supply, 9 runs at 3.6 V and 40 samples
+     - under 2 s each
+     - 0.17 s to 0.20 s a run
+     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, at each corner
+   * - startup, 3 corners and 40 samples, three transients each
+     - under 20 s each
+     - 1.1 s to 2.4 s a run (2.4 s at ss_cold)
+     - same method
+   * - mirror, 3 corners and 40 samples
+     - under 2 s each
+     - 0.17 s to 0.44 s a run
+     - same method
+   * - stability, 3 corners
+     - under 2 s each
+     - 0.24 s to 0.78 s a run
+     - same method
+   * - fixed_code, 3 corners
+     - under 2 s each
+     - 0.48 s to 0.60 s a run
+     - same method
+   * - release (start-up release point), 3 corners
+     - none set
+     - 0.60 s to 0.84 s a run
+     - same method
+   * - ``signoff run signoff/bandgap_ref.toml``, schematic only
+     - none set
+     - 13 s (91 s of CPU time)
+     - the command on an 8-core machine
    * - Whole ``bash .ci/run``
      - 60 minutes
      - 29 s
-     - ``bash .ci/run`` on a clean clone, empty HOME
+     - ``bash .ci/run`` on a clean clone, empty HOME, before the reference was added
 
-The reference's benches (trimmed, startup, supply, mirror, trim, fixed_code, stability, psrr, noise, model) and the bias bank's bench are added here when each is first written.
+The reference's remaining benches (trimmed, trim, psrr, noise, model) and the bias bank's bench are added here when each is first written.

@@ -18,17 +18,17 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - Start-up settling measured against the final VREF of the same transient. With the pull-down removed the core stays near 0 V, the 1% band is nanovolts wide and the row reads 0 us, so the fault passes. A core stuck at 0.3 V also settles, and the 1 ms ramp gives a negative time.
      - blocker
      - Settling is judged against the running VREF from a plain operating point of the same corner, sample and codes, which must lie within 10% of 0.800 V. The time is clamped at 0, and a VREF that never enters the band reads the length of the transient.
-     - startup bench (part 2); fault startup_pulldown_removed (part 5)
+     - benches/startup.sp (part 2): the running value from a plain operating point, the 10% check, clamping and the transient length, with stand-in tests in tests/test_benches.py; rows startup_ramp_10us, startup_ramp_1ms and startup_zero_state and their _mc rows, met on the schematic. Fault startup_pulldown_removed (part 5) is still pending
    * - 2
      - The core has low-current states at about 40% (tt) to 56% (ss_cold) of nominal, where an offset or mirror error of the wrong sign holds it. A start-up that lets go below 50% leaves VREF at 0.2 V to 0.4 V in about half of the samples.
      - serious
      - The pull-down stays on until the core passes about 70% of nominal at every corner, and turns fully off at ff_hot and 3.6 V. R1a may be drawn about 3% above R1b.
-     - startup_zero_state_mc and startup_off_mc (part 2); the ss_cold crossing run (part 6)
+     - R1a drawn 3% above R1b, and benches/release.sp, which reads the release point at 71.7% (tt), 70.4% (ss_cold) and 64.3% (ff_hot) of the running current; startup_zero_state_mc and startup_off_mc met on the schematic (part 2). The ss_cold crossing run (part 6) is still pending
    * - 3
      - Under a layout fault only nets labelled in the top cell can be reached. An initial condition on an unlabelled gate line is dropped with a warning, the transient starts from the running state, and the fault passes.
      - serious
      - Every net the start-up bench forces or probes is labelled on metal in the top cell, and the bench checks at time zero that the gate line starts within 10 mV of VDD.
-     - startup bench (part 2); signoff's faults check on the layout (part 5)
+     - benches/startup.sp checks that the gate line starts within 10 mV of VDD and that VREF starts below 10% of the running value, with a stand-in test; tests/test_bandgap_schematic.py checks that pgate, pcas, sense, kick, a and tap are named nets of the schematic (part 2). signoff's faults check on the layout (part 5) is still pending
    * - 4
      - TC, line regulation and IZTC TC came only from the calibration command. A line figure in V/V, or a box TC divided by twice the nominal, would pass unseen.
      - serious
@@ -38,7 +38,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - With R2 in plain rppd, IZTC = VREF/R2 drifts by about -180 ppm/C once VREF is flat, so it is not a zero-TC current.
      - serious
      - R2 is rppd with a series rhigh part of about 7%, sized from the kit's tc1 values so that R2 has no first-order TC.
-     - sizing code (part 2); trimmed bench, iztc_tc row (part 3)
+     - avegap.sizing sets the rhigh fraction (0.0688) from the kit's tc1 values, and benches/fixed_code.sp measures the box TC of the IZTC pin current, 23 to 38 ppm/C at the mid codes (part 2). The trimmed bench and the iztc_tc row (part 3) are still pending
    * - 6
      - The sourcing outputs of the bias bank pass two mirrors. At 450 um2 NMOS and 180 um2 PMOS their 3 sigma is the whole 2% limit.
      - serious
@@ -63,7 +63,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - The clamped settling times and kick_gate_v are correctly near zero, and signoff refuses a figure that seems to lack its unit's prefix.
      - minor
      - The startup bench lists those figures in as_printed.
-     - startup bench (part 2)
+     - the as_printed list of the startup and mirror benches in signoff/bandgap_ref.toml (part 2)
 
 The review also found these sound: the operating point and saturation of every device at the three corners, the PMOS input range of the op-amp, the loop polarity at every ratio code, the sensed-tap trim and its DNL, the tap trees and their leakage at 125 C, the distribution mirror sizes, the supply current, the magnitude trim range, the npn_dvbe window, the area estimate and the calibration resolution. Three notes were taken into the plan: ngspice keeps a mismatch sample across a reset only with ``.option seed``, the narrowed op-amp device must change its merged width by more than 1% for LVS to see it, and the calibration must exit 0 and print end codes on a broken chip.
 

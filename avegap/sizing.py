@@ -1,0 +1,635 @@
+# Bandgap core sizing
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from avegap.tech import KIT, KitError
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+ROOM = 27.0
+COLD = -40.0
+HOT = 125.0
+
+DESIGN_CURRENT = 2.5e-6
+VREF_TARGET = 0.800
+UNITS = 8
+R1A_EXCESS = 1.03
+WIDTH_UM = 1.0
+
+MAGNITUDE_RANGE = 0.08
+MAGNITUDE_CODES = 32
+RATIO_CODES = 8
+OPAMP_DEVICE_AREA = 250.0
+RUNNING_WINDOW = 0.20
+
+MODELS = "libs.tech/ngspice/models"
+OSDI = "libs.tech/ngspice/osdi"
+OSDI_FILES = ("r3_cmc.osdi", "psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi")
+
+# The op-amp is an E source driving three G sources. With gm = 10 uS the control
+# node sits near 0.25 V, so the input error of the ideal loop stays near 2.5 uV.
+LOOP_GAIN = 1e5
+MIRROR_GM = 1e-5
+
+NPN_CURRENTS = (0.5e-6, 0.7e-6, 1.0e-6, 1.4e-6, 2.0e-6)
+FIT_LENGTHS = (20.0, 200.0)
+FIT_VOLTAGE = 0.1
+SETTLE_STEPS = 3
+SEARCH_POINTS = 9
+SEARCH_ROUNDS = 4
+RUN_TIMEOUT = 60
+
+# Tighten the solver well below its default reltol of 1e-3, because the 1 K
+# central differences and the VREF box of the ideal core are only a few hundred
+# ppm of the node voltages. At the default, d(dVbe)/dT reads about 3% low.
+SOLVER_OPTIONS = ".option rshunt=1e12 reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed, timed out or wrote output that cannot be read."""
+
+
+class Models:
+    """Paths of the kit files that the sizing reads or hands to ngspice."""
+
+    def __init__(self, kit=KIT, pdk_root=None):
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError("PDK_ROOT is not set")
+        self.root = Path(pdk_root) / kit
+        models = self.root / MODELS
+        self.hbt = models / "cornerHBT.lib"
+        self.res = models / "cornerRES.lib"
+        self.resistors = models / "resistors_mod.lib"
+        self.npn_mismatch = models / "sg13g2_hbt_mod_mismatch.lib"
+        self.mos_mismatch = models / "sg13g2_moshv_mismatch.lib"
+        self.osdi = [self.root / OSDI / name for name in OSDI_FILES]
+        needed = [self.hbt, models / "sg13g2_hbt_mod.lib", self.res, self.resistors,
+                  self.npn_mismatch, self.mos_mismatch, *self.osdi]
+        for path in needed:
+            if not path.is_file():
+                raise KitError(f"cannot read the model file {path}: no such file")
+
+
+# Kit file readers
+
+def read_text(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"cannot read the model file {path}: {error.strerror}") from None
+
+
+def number(text, path, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise KitError(f"{path}: {what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise KitError(f"{path}: {what} is {text!r}, not a number")
+    return value
+
+
+def model_block(text, header, path):
+    """The key=value pairs of the continuation lines that follow one header line."""
+    lines = text.splitlines()
+    pattern = re.compile(r"\s*" + re.escape(header) + r"\s*$", re.I)
+    start = next((index for index, line in enumerate(lines) if pattern.match(line)), None)
+    if start is None:
+        raise KitError(f"{path} has no line {header!r}")
+    block = []
+    for line in lines[start + 1:]:
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if not line.startswith("+"):
+            break
+        block.append(line[1:])
+    pairs = re.findall(r"(\w+)\s*=\s*([^\s=]*)(?=\s|$)", " ".join(block))
+    return {key.lower(): value for key, value in pairs}
+
+
+def read_resistor_tc(path):
+    """tc1 and tc2 of rppd and rhigh from the kit's resistor model file."""
+    text = read_text(path)
+    coefficients = {}
+    for kind, header in (("rppd", ".model res_rppd r3_cmc"), ("rhigh", ".model rmod_rhigh r3_cmc")):
+        block = model_block(text, header, path)
+        for key in ("tc1", "tc2"):
+            if key not in block:
+                raise KitError(f"{path}: the {header} block has no {key}")
+        coefficients[kind] = tuple(number(block[key], path, f"{key} of {kind}") for key in ("tc1", "tc2"))
+    if coefficients["rppd"][0] <= 0 or coefficients["rhigh"][0] >= 0:
+        raise KitError(f"{path}: tc1 of rppd must be positive and tc1 of rhigh negative")
+    return coefficients
+
+
+def read_area_sigma(path):
+    """The relative area sigma of one npn13G2 unit from the mismatch library."""
+    block = re.search(r"^\.subckt\s+npn13G2\s.*?^\.ends", read_text(path), re.M | re.S | re.I)
+    match = block and re.search(r"^\.param\s+qarea\s*=\s*'agauss\(([^,]*),([^,]*),", block.group(0), re.M | re.I)
+    if not match:
+        raise KitError(f"{path} has no qarea = agauss(...) line in the npn13G2 subcircuit")
+    return number(match.group(2).strip(), path, "the qarea sigma")
+
+
+def read_pmos_mismatch(path):
+    """The Vt mismatch coefficient of sg13_hv_pmos in V um."""
+    match = re.search(r"^\.param\s+sg13g2_hv_pmos_delvto_mm\s*=\s*(\S+)", read_text(path), re.M | re.I)
+    if not match:
+        raise KitError(f"{path} has no sg13g2_hv_pmos_delvto_mm")
+    return number(match.group(1), path, "sg13g2_hv_pmos_delvto_mm")
+
+
+# Hand figures
+
+def thermal_voltage(celsius=ROOM):
+    return BOLTZMANN_OVER_Q * (celsius + ZERO_CELSIUS)
+
+
+def vt_ln8(celsius=ROOM):
+    return thermal_voltage(celsius) * math.log(UNITS)
+
+
+def rhigh_fraction(coefficients):
+    """The rhigh share of R2 that cancels the first-order TC of the rppd share."""
+    rppd, rhigh = coefficients["rppd"][0], coefficients["rhigh"][0]
+    return rppd / (rppd - rhigh)
+
+
+def first_order_ratio(npn, tc1):
+    """R1/R0 that makes Vbe/R1 + dVbe/R0 flat at 27 C."""
+    return -(npn["vbe_slope"] - npn["vbe"] * tc1) / (npn["dvbe_slope"] - npn["dvbe"] * tc1)
+
+
+def box_tc(values, span=HOT - COLD):
+    """Box TC in ppm/C of a set of values over a temperature span in C."""
+    values = list(values)
+    if len(values) < 2:
+        raise ValueError("a box TC needs at least two values")
+    high, low = max(values), min(values)
+    middle = (high + low) / 2
+    if middle <= 0:
+        raise ValueError(f"a box TC needs positive values, the middle is {middle}")
+    return (high - low) / middle / span * 1e6
+
+
+def check_running(temperatures, values, reference, run):
+    """Raise when any point left the running state of the 27 C point."""
+    for temperature, value in zip(temperatures, values):
+        if abs(value - reference) > RUNNING_WINDOW * abs(reference):
+            raise SimulationError(f"ngspice run {run}: VREF is {value:.4f} V at {temperature:g} C against "
+                                  f"{reference:.4f} V at 27 C, so the core left its running state")
+
+
+def trim_ranges(npn_typ, npn_corners, area_sigma, pmos_mismatch):
+    """Ratio and magnitude trim ranges as fractions, with the terms behind the ratio range."""
+    dvbe = npn_typ["dvbe"]
+    npn = thermal_voltage() * area_sigma * math.sqrt(1 + 1 / UNITS) / dvbe
+    offset = math.sqrt(2) * pmos_mismatch / math.sqrt(OPAMP_DEVICE_AREA) / dvbe
+    corner = max(abs(other["dvbe"] - dvbe) for other in npn_corners) / dvbe
+    ratio = math.floor((3 * math.hypot(npn, offset) + corner) * 1000 + 0.5) / 1000
+    return {
+        "npn_sigma": npn,
+        "offset_sigma": offset,
+        "corner_shift": corner,
+        "ratio_range": ratio,
+        "ratio_step": 2 * ratio / (RATIO_CODES - 1),
+        "magnitude_range": MAGNITUDE_RANGE,
+        "magnitude_step": 2 * MAGNITUDE_RANGE / (MAGNITUDE_CODES - 1),
+    }
+
+
+# ngspice runs
+
+class Ngspice:
+    """Batch ngspice runs in one temporary folder with the kit's OSDI models loaded."""
+
+    def __init__(self, models, folder):
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
+        self.models = models
+        self.folder = Path(folder)
+        lines = [f"osdi {path}" for path in models.osdi] + ["set num_threads=1", "set rndseed=1"]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        self.runs = 0
+
+    def run(self, name, title, body, outputs, corner="hbt_typ"):
+        """Run one deck and return its wrdata tables, each a dict of columns."""
+        deck = [f"{name}: {title}",
+                f".lib {self.models.hbt} {corner}",
+                f".lib {self.models.res} res_typ",
+                SOLVER_OPTIONS,
+                *body,
+                ".control",
+                "set wr_vecnames",
+                "set wr_singlescale"]
+        for analysis, table, vectors in outputs:
+            deck += [analysis, f"wrdata {table}.txt {' '.join(vectors)}"]
+        deck += [".endc", ".end"]
+
+        for _, table, _ in outputs:
+            (self.folder / f"{table}.txt").unlink(missing_ok=True)
+        (self.folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        self.runs += 1
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=RUN_TIMEOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"ngspice run {name} timed out after {RUN_TIMEOUT} s") from None
+        problems = [line for line in (result.stdout + result.stderr).splitlines()
+                    if re.search(r"\berror\b|aborted|\bnan\b", line, re.I)]
+        if result.returncode != 0 or problems:
+            detail = "\n".join((problems or result.stderr.splitlines() or result.stdout.splitlines())[-5:])
+            raise SimulationError(f"ngspice run {name} failed (exit {result.returncode}):\n{detail}")
+        tables = {}
+        for analysis, table, vectors in outputs:
+            expected = vectors + (["temp-sweep"] if analysis.startswith("dc temp") else [])
+            tables[table] = self.read_table(name, table, expected)
+        return tables
+
+    def read_table(self, name, table, vectors):
+        path = self.folder / f"{table}.txt"
+        try:
+            header, *rows = path.read_text().splitlines()
+            names = header.split()
+            rows = [[float(value) for value in row.split()] for row in rows if row.strip()]
+        except (OSError, ValueError):
+            raise SimulationError(f"ngspice run {name} wrote no readable {path.name}") from None
+        missing = [vector for vector in vectors if vector.lower() not in names]
+        if missing or not rows or any(len(row) != len(names) for row in rows):
+            raise SimulationError(f"ngspice run {name}: {path.name} lacks {', '.join(missing) or 'rows'}")
+        if not all(math.isfinite(value) for row in rows for value in row):
+            raise SimulationError(f"ngspice run {name}: {path.name} holds values that are not finite")
+        return {column: [row[index] for row in rows] for index, column in enumerate(names)}
+
+
+def npn_unit(name, node):
+    return f"{name} {node} {node} 0 0 npn13G2 Nx=1 selft=0"
+
+
+def resistor(name, plus, minus, kind, length):
+    return f"{name} {plus} {minus} 0 {kind} w={WIDTH_UM:g}e-6 l={length:.4f}e-6 m=1 b=0"
+
+
+def measure_npn(spice, corner):
+    """Vbe of one unit and dVbe of the 1:8 pair at equal currents, with slopes at 27 C."""
+    body, vectors = [], []
+    for index, current in enumerate(NPN_CURRENTS):
+        body += [f"I{index}a 0 a{index} {current:g}", npn_unit(f"XQ1_{index}", f"a{index}"),
+                 f"I{index}b 0 q{index} {current:g}"]
+        body += [npn_unit(f"XQ2_{index}_{unit}", f"q{index}") for unit in range(1, UNITS + 1)]
+        vectors += [f"v(a{index})", f"v(q{index})"]
+    tables = spice.run(f"npn_{corner}", "diode-connected npn13G2, one unit and eight, at equal currents",
+                       body, [(f"dc temp {ROOM - 1:g} {ROOM + 1:g} 1", f"npn_{corner}", vectors)], corner)
+    table = tables[f"npn_{corner}"]
+    temperatures = table["temp-sweep"]
+    if [round(value, 6) for value in temperatures] != [ROOM - 1, ROOM, ROOM + 1]:
+        raise SimulationError(f"ngspice run npn_{corner} swept {temperatures}, not 26 to 28 C")
+
+    points = []
+    for index, current in enumerate(NPN_CURRENTS):
+        single, eight = table[f"v(a{index})"], table[f"v(q{index})"]
+        pair = [one - other for one, other in zip(single, eight)]
+        points.append({"current": current, "vbe": single[1], "vbe_slope": (single[2] - single[0]) / 2,
+                       "dvbe": pair[1], "dvbe_slope": (pair[2] - pair[0]) / 2})
+    return points
+
+
+def at_current(points, current):
+    """npn figures at one current, linear in ln I between the simulated currents."""
+    for lower, upper in zip(points, points[1:]):
+        if lower["current"] <= current <= upper["current"]:
+            share = math.log(current / lower["current"]) / math.log(upper["current"] / lower["current"])
+            return {key: lower[key] + share * (upper[key] - lower[key]) for key in lower}
+    raise SimulationError(f"the npn current {current * 1e6:.3f} uA lies outside the simulated "
+                          f"{NPN_CURRENTS[0] * 1e6:g} to {NPN_CURRENTS[-1] * 1e6:g} uA")
+
+
+def measure_resistors(spice):
+    """End resistance and resistance per um of rppd and rhigh at w = 1 um, 27 C."""
+    body, vectors = [f".temp {ROOM:g}"], []
+    for kind in ("rppd", "rhigh"):
+        for length in FIT_LENGTHS:
+            node = f"{kind}{length:g}"
+            body += [f"V{node} {node} 0 {FIT_VOLTAGE:g}", resistor(f"X{node}", node, "0", kind, length)]
+            vectors.append(f"i(v{node})")
+    table = spice.run("resistors", "rppd and rhigh at two lengths", body, [("op", "resistors", vectors)])["resistors"]
+
+    fits = {}
+    for kind in ("rppd", "rhigh"):
+        short, long = (FIT_VOLTAGE / -table[f"i(v{kind}{length:g})"][0] for length in FIT_LENGTHS)
+        per_um = (long - short) / (FIT_LENGTHS[1] - FIT_LENGTHS[0])
+        if not short > 0 or not per_um > 0:
+            raise SimulationError(f"ngspice run resistors gave {short:.1f} and {long:.1f} ohm for {kind}")
+        fits[kind] = {"end": short - per_um * FIT_LENGTHS[0], "per_um": per_um}
+    return fits
+
+
+# Core model
+
+@dataclass
+class Core:
+    ratio: float
+    r0l: float
+    r2: float
+
+    def resistances(self, ratio_range, fraction):
+        return {
+            "r1a": ("rppd", R1A_EXCESS * self.ratio * self.r0l),
+            "r1b": ("rppd", self.ratio * self.r0l),
+            "r0u": ("rppd", self.r0l / (1 - ratio_range) - self.r0l),
+            "r0l": ("rppd", self.r0l),
+            "r2u": ("rppd", MAGNITUDE_RANGE * self.r2),
+            "r2l": ("rppd", (1 - fraction) * self.r2),
+            "r2h": ("rhigh", fraction * self.r2),
+        }
+
+    def lengths(self, ratio_range, fraction, fits, digits=None):
+        lengths = {}
+        for name, (kind, ohms) in self.resistances(ratio_range, fraction).items():
+            length = (ohms - fits[kind]["end"]) / fits[kind]["per_um"]
+            if length <= 0:
+                raise ValueError(f"{name} of {ohms:.0f} ohm is shorter than the {kind} end resistance")
+            lengths[name] = round(length, digits) if digits is not None else length
+        return lengths
+
+
+def core_copy(index, lengths, npn):
+    """One copy of the core with an ideal mirror and op-amp, nodes suffixed by its index."""
+    node = {name: f"{name}{index}" for name in ("a", "qa", "b", "tap", "qb", "ctrl", "r2top", "vref", "r2h")}
+    lines = [
+        f"Vq{index} {node['a']} {node['qa']} 0",
+        npn_unit(f"XQ1_{index}", node["qa"]),
+        resistor(f"XR1A_{index}", node["a"], "0", "rppd", lengths["r1a"]),
+        resistor(f"XR1B_{index}", node["b"], "0", "rppd", lengths["r1b"]),
+        resistor(f"XR0U_{index}", node["b"], node["tap"], "rppd", lengths["r0u"]),
+        resistor(f"XR0L_{index}", node["tap"], node["qb"], "rppd", lengths["r0l"]),
+        *(npn_unit(f"XQ2_{index}_{unit}", node["qb"]) for unit in range(1, UNITS + 1)),
+        f"Eamp{index} {node['ctrl']} 0 {node['a']} {node['tap']} {LOOP_GAIN:g}",
+        f"Ga{index} 0 {node['a']} {node['ctrl']} 0 {MIRROR_GM:g}",
+        f"Gb{index} 0 {node['b']} {node['ctrl']} 0 {MIRROR_GM:g}",
+        f"Gr{index} 0 {node['r2top']} {node['ctrl']} 0 {MIRROR_GM:g}",
+        resistor(f"XR2U_{index}", node["r2top"], node["vref"], "rppd", lengths["r2u"]),
+        resistor(f"XR2L_{index}", node["vref"], node["r2h"], "rppd", lengths["r2l"]),
+        resistor(f"XR2H_{index}", node["r2h"], "0", "rhigh", lengths["r2h"]),
+    ]
+    # Set every core node, not only the control node, because from a control
+    # node alone the operating point still falls into the zero-current state
+    vbe, dvbe = npn["vbe"], npn["dvbe"]
+    nodes = {"ctrl": DESIGN_CURRENT / MIRROR_GM, "a": vbe, "qa": vbe, "tap": vbe,
+             "b": vbe + dvbe * lengths["r0u"] / lengths["r0l"], "qb": vbe - dvbe}
+    lines.append(".nodeset " + " ".join(f"v({node[name]})={value:.4g}" for name, value in nodes.items()))
+    return lines
+
+
+@dataclass
+class CoreResult:
+    current: float
+    q1_current: float
+    vref_middle: float
+    box_tc: float
+    temperatures: list
+    vref: list
+
+
+def core_deck(designs, npn):
+    body, vectors = [], []
+    for index, lengths in enumerate(designs):
+        body += core_copy(index, lengths, npn)
+        vectors += [f"v(vref{index})", f"v(ctrl{index})", f"i(vq{index})"]
+    return body, vectors
+
+
+def check_current(current, run):
+    if not 0.5 < current / DESIGN_CURRENT < 2:
+        raise SimulationError(f"ngspice run {run} settled at {current * 1e6:.3g} uA, far from the running state")
+    return current
+
+
+def core_currents(spice, name, designs, npn):
+    """Branch current of each core copy at 27 C."""
+    body, vectors = core_deck(designs, npn)
+    body.append(f".temp {ROOM:g}")
+    table = spice.run(name, "current-mode bandgap core at 27 C", body, [("op", name, vectors)])[name]
+    return [check_current(MIRROR_GM * table[f"v(ctrl{index})"][0], name) for index in range(len(designs))]
+
+
+def sweep_core(spice, name, designs, npn):
+    """Sweep each core copy outwards from 27 C and return its current, VREF and box TC."""
+    body, vectors = core_deck(designs, npn)
+    outputs = [(f"dc temp {ROOM:g} {HOT:g} 1", f"{name}_hot", vectors),
+               (f"dc temp {ROOM:g} {COLD:g} -1", f"{name}_cold", vectors)]
+    tables = spice.run(name, "current-mode bandgap core from -40 C to 125 C", body, outputs)
+    hot, cold = tables[f"{name}_hot"], tables[f"{name}_cold"]
+    temperatures = hot["temp-sweep"] + cold["temp-sweep"][1:]
+    if abs(temperatures[0] - ROOM) > 1e-6 or max(temperatures) < HOT - 1e-6 or min(temperatures) > COLD + 1e-6:
+        raise SimulationError(f"ngspice run {name} did not sweep {COLD:g} to {HOT:g} C from {ROOM:g} C")
+
+    results = []
+    for index in range(len(designs)):
+        vref = hot[f"v(vref{index})"] + cold[f"v(vref{index})"][1:]
+        current = check_current(MIRROR_GM * hot[f"v(ctrl{index})"][0], name)
+        check_running(temperatures, vref, vref[0], name)
+        results.append(CoreResult(current, hot[f"i(vq{index})"][0], (max(vref) + min(vref)) / 2,
+                                  box_tc(vref), temperatures, vref))
+    return results
+
+
+def settle(spice, name, cores, npn, ratio_range, fraction, fits):
+    """Scale each core to the design current, sweep it, then scale R2 to a 0.800 V box middle."""
+    # Scale the current as 1/R from operating points alone, because R2 takes no
+    # part in the loop and VREF scales exactly with it
+    for step in range(1, SETTLE_STEPS):
+        designs = [core.lengths(ratio_range, fraction, fits) for core in cores]
+        currents = core_currents(spice, f"{name}_op{step}", designs, npn)
+        for core, current in zip(cores, currents):
+            core.r0l *= current / DESIGN_CURRENT
+
+    designs = [core.lengths(ratio_range, fraction, fits) for core in cores]
+    results = sweep_core(spice, f"{name}_sweep", designs, npn)
+    for core, result in zip(cores, results):
+        core.r0l *= result.current / DESIGN_CURRENT
+        core.r2 *= VREF_TARGET / result.vref_middle
+    return results
+
+
+def search(spice, npn, ratio_range, fraction, fits, bounds):
+    """Narrow a grid of R1b/R0L ratios onto the flattest VREF box at tt."""
+    low, high = bounds
+    for round_number in range(1, SEARCH_ROUNDS + 1):
+        ratios = [low + (high - low) * index / (SEARCH_POINTS - 1) for index in range(SEARCH_POINTS)]
+        cores = [Core(ratio, (npn["vbe"] / ratio + npn["dvbe"]) / DESIGN_CURRENT, VREF_TARGET / DESIGN_CURRENT)
+                 for ratio in ratios]
+        results = settle(spice, f"search{round_number}", cores, npn, ratio_range, fraction, fits)
+        best = min(range(SEARCH_POINTS), key=lambda index: results[index].box_tc)
+        print(f"search round {round_number}: R1b/R0L {ratios[0]:.3f} to {ratios[-1]:.3f}, flattest at "
+              f"{ratios[best]:.3f} with {results[best].box_tc:.1f} ppm/C", flush=True)
+        if round_number == 1 and best in (0, SEARCH_POINTS - 1):
+            raise SimulationError(f"the flattest ratio {ratios[best]:.3f} lies at the end of the search "
+                                  f"range {low:.3f} to {high:.3f}")
+        low, high = ratios[max(best - 1, 0)], ratios[min(best + 1, SEARCH_POINTS - 1)]
+    return cores[best]
+
+
+# Sizing
+
+def size(models):
+    """Run the whole sizing and return every figure of the report."""
+    coefficients = read_resistor_tc(models.resistors)
+    area_sigma = read_area_sigma(models.npn_mismatch)
+    pmos_mismatch = read_pmos_mismatch(models.mos_mismatch)
+    fraction = rhigh_fraction(coefficients)
+    tc1 = coefficients["rppd"][0]
+
+    with tempfile.TemporaryDirectory(prefix="avegap_sizing_") as folder:
+        spice = Ngspice(models, folder)
+
+        # Characterise the pair at three corners and the resistors
+        print("measuring npn13G2 at hbt_typ, hbt_wcs and hbt_bcs, and rppd and rhigh at res_typ", flush=True)
+        corners = {corner: measure_npn(spice, corner) for corner in ("hbt_typ", "hbt_wcs", "hbt_bcs")}
+        fits = measure_resistors(spice)
+
+        def pair_at(current):
+            npn = at_current(corners["hbt_typ"], current)
+            others = [at_current(corners[name], current) for name in ("hbt_wcs", "hbt_bcs")]
+            return npn, trim_ranges(npn, others, area_sigma, pmos_mismatch)
+
+        # Size at 1 uA in Q1 first, and again at the Q1 current found if that moves the ratio trim
+        current = 1e-6
+        for attempt in (1, 2):
+            npn, trim = pair_at(current)
+            estimate = first_order_ratio(npn, tc1)
+            core = search(spice, npn, trim["ratio_range"], fraction, fits, (estimate / 2, estimate * 1.5))
+
+            # Rerun the drawn lengths
+            lengths = core.lengths(trim["ratio_range"], fraction, fits, digits=2)
+            result = sweep_core(spice, f"design{attempt}", [lengths], npn)[0]
+            current = result.q1_current
+            print(f"drawn lengths: {result.current * 1e6:.4f} uA, Q1 at {current * 1e6:.3f} uA, "
+                  f"box {result.box_tc:.2f} ppm/C", flush=True)
+            if pair_at(current)[1]["ratio_range"] == trim["ratio_range"]:
+                break
+        else:
+            raise SimulationError("the ratio trim range moves with the Q1 current it sets")
+        runs = spice.runs
+
+    if abs(result.current / DESIGN_CURRENT - 1) > 1e-3 or abs(result.vref_middle / VREF_TARGET - 1) > 1e-3:
+        raise SimulationError(f"ngspice run design{attempt} settled at {result.current * 1e6:.4f} uA and "
+                              f"{result.vref_middle:.4f} V, not at the design point")
+    npn, trim = pair_at(result.q1_current)
+    kinds = {name: kind for name, (kind, _) in core.resistances(trim["ratio_range"], fraction).items()}
+    return {
+        "coefficients": coefficients, "area_sigma": area_sigma, "pmos_mismatch": pmos_mismatch,
+        "fraction": fraction, "fits": fits, "npn": npn, "first_order": first_order_ratio(npn, tc1),
+        "trim": trim, "ratio": core.ratio, "lengths": lengths, "kinds": kinds, "result": result, "runs": runs,
+    }
+
+
+# Report
+
+NOTES = {
+    "a": "Basic principle of the bandgap reference circuit, section 1",
+    "b": "The bandgap reference, the steadying anchor of analog circuits, section 2.1",
+    "c": "Basic principle of the bandgap reference circuit, section 1.1, another topology, not used here",
+}
+
+
+def report(figures):
+    npn, trim, result, fits = figures["npn"], figures["trim"], figures["result"], figures["fits"]
+    (rppd_tc1, rppd_tc2), (rhigh_tc1, rhigh_tc2) = figures["coefficients"]["rppd"], figures["coefficients"]["rhigh"]
+    rows = [
+        ("VT ln 8 at 300.15 K", f"{vt_ln8() * 1e3:.2f}", "mV", ""),
+        ("Q1 current at 27 C", f"{result.q1_current * 1e6:.3f}", "uA", ""),
+        ("Vbe of Q1", f"{npn['vbe'] * 1e3:.1f}", "mV", ""),
+        ("dVbe/dT of Q1", f"{npn['vbe_slope'] * 1e3:+.3f}", "mV/K", "about -2.2 mV/K [a], about -2 mV/K [b]"),
+        ("dVbe of the 1:8 pair", f"{npn['dvbe'] * 1e3:.2f}", "mV", ""),
+        ("d(dVbe)/dT", f"{npn['dvbe_slope'] * 1e3:+.4f}", "mV/K", ""),
+        ("d(dVbe)/dT per unit ln ratio", f"{npn['dvbe_slope'] / math.log(UNITS) * 1e3:+.4f}", "mV/K", "+0.086 mV/K [a]"),
+        ("rppd tc1", f"{rppd_tc1 * 1e6:.0f}", "ppm/K", ""),
+        ("rppd tc2", f"{rppd_tc2 * 1e6:.2f}", "ppm/K2", ""),
+        ("rhigh tc1", f"{rhigh_tc1 * 1e6:.0f}", "ppm/K", ""),
+        ("rhigh tc2", f"{rhigh_tc2 * 1e6:.2f}", "ppm/K2", ""),
+        ("rppd resistance per length", f"{fits['rppd']['per_um']:.2f}", "ohm/um", ""),
+        ("rppd end resistance", f"{fits['rppd']['end']:.1f}", "ohm", ""),
+        ("rhigh resistance per length", f"{fits['rhigh']['per_um']:.2f}", "ohm/um", ""),
+        ("rhigh end resistance", f"{fits['rhigh']['end']:.1f}", "ohm", ""),
+        ("R1/R0, first order", f"{figures['first_order']:.3f}", "", ""),
+        ("R1b/R0L, flattest box", f"{figures['ratio']:.3f}", "", "R3/R1 = 2.3066 [c]"),
+        ("rhigh fraction of R2 below the tap", f"{figures['fraction']:.4f}", "", ""),
+        ("branch current I", f"{result.current * 1e6:.4f}", "uA", ""),
+        ("IZTC = 2 I", f"{2 * result.current * 1e6:.4f}", "uA", ""),
+        ("VREF box middle", f"{result.vref_middle:.4f}", "V", ""),
+        ("VREF box TC, ideal core, tt", f"{result.box_tc:.2f}", "ppm/C", ""),
+        ("npn dVbe error, 1 sigma", f"{trim['npn_sigma'] * 100:.2f}", "%", ""),
+        ("op-amp offset, 1 sigma", f"{trim['offset_sigma'] * 100:.2f}", "%", ""),
+        ("npn corner shift of dVbe", f"{trim['corner_shift'] * 100:.2f}", "%", ""),
+        ("ratio trim range", f"+-{trim['ratio_range'] * 100:.1f}", "%", ""),
+        ("ratio trim step, 8 codes", f"{trim['ratio_step'] * 100:.3f}", "%", ""),
+        ("magnitude trim range", f"+-{trim['magnitude_range'] * 100:.1f}", "%", ""),
+        ("magnitude trim step, 32 codes", f"{trim['magnitude_step'] * 100:.3f}", "%", ""),
+    ]
+    for name, length in figures["lengths"].items():
+        kind = figures["kinds"][name]
+        ohms = fits[kind]["end"] + fits[kind]["per_um"] * length
+        rows.append((f"{name.upper()} ({kind}, w = 1 um)", f"{ohms / 1e3:.3f}", "kohm", ""))
+        rows.append((f"{name.upper()} length", f"{length:.2f}", "um", ""))
+
+    widths = [max(len(row[column]) for row in rows) for column in range(3)]
+    widths[0] = max(widths[0], len("Figure"))
+    lines = [f"{'Figure':<{widths[0]}}  {'Model':>{widths[1]}}  {'Unit':<{widths[2]}}  Notes, for comparison only"]
+    lines += [f"{name:<{widths[0]}}  {value:>{widths[1]}}  {unit:<{widths[2]}}  {note}".rstrip()
+              for name, value, unit, note in rows]
+    lines += [""] + [f"[{key}] {title}" for key, title in NOTES.items()]
+    return "\n".join(lines)
+
+
+def toml_text(figures):
+    trim, result = figures["trim"], figures["result"]
+    lines = ["# Generated by `python3 -m avegap.sizing`. Do not edit by hand, run it again instead.", "",
+             "# Lengths in um at w = 1 um", "[resistors]"]
+    lines += [f"{name} = {length:.2f}" for name, length in figures["lengths"].items()]
+    lines += ["", "[design]",
+              f"branch_current_ua = {result.current * 1e6:.3f}",
+              f"rhigh_fraction = {figures['fraction']:.4f}",
+              f"r1_over_r0 = {figures['ratio']:.3f}",
+              f"box_tc_ppm = {result.box_tc:.1f}",
+              "", "[trim]",
+              f"ratio_range_pct = {trim['ratio_range'] * 100:.1f}",
+              f"ratio_step_pct = {trim['ratio_step'] * 100:.3f}",
+              f"magnitude_range_pct = {trim['magnitude_range'] * 100:.1f}",
+              f"magnitude_step_pct = {trim['magnitude_step'] * 100:.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the bandgap core from the kit's models.")
+    parser.add_argument("--out", help="TOML file for the design values")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        figures = size(Models())
+    except (KitError, SimulationError, ValueError) as error:
+        sys.exit(f"avegap.sizing: {error}")
+    print(report(figures))
+    print(f"\n{figures['runs']} ngspice runs in {time.monotonic() - start:.1f} s")
+
+    if args.out:
+        Path(args.out).write_text(toml_text(figures))
+        print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

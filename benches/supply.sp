@@ -1,0 +1,16 @@
+supply: core supply current with IZTC delivering into 1 V
+
+* Mid codes: TRIM_MAG = 16, TRIM_RATIO = 4
+Vdd vdd 0 {vdd}
+Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
+Vgnd vrefgnd 0 0
+Vload iztc 0 1
+
+.control
+op
+let idd = -i(vdd) * 1e6
+echo "idd_ua = $&idd"
+let iout = i(vload) * 1e6
+echo "iztc_ua = $&iout"
+.endc
+.end

@@ -1,0 +1,146 @@
+# Bandgap core sizing
+
+import math
+import shutil
+import tomllib
+
+import pytest
+
+from avegap import sizing
+from avegap.tech import KIT, KitError
+
+BROKEN_TC1 = ["+tc1=170e-6x", "+tc1=", ""]
+
+
+def need_ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+
+def broken_kit(tmp_path, tc1_line):
+    """A kit tree that links the real model files but holds a resistor file with a broken tc1 line."""
+    real = sizing.Models()
+    models = tmp_path / KIT / sizing.MODELS
+    models.mkdir(parents=True)
+    for source in real.resistors.parent.iterdir():
+        if source.name != real.resistors.name:
+            (models / source.name).symlink_to(source)
+    (tmp_path / KIT / sizing.OSDI).symlink_to(real.osdi[0].parent)
+
+    text = real.resistors.read_text(errors="replace")
+    assert text.count("+tc1=170e-6\n") == 1, "the kit's rppd tc1 line has changed"
+    (models / real.resistors.name).write_text(text.replace("+tc1=170e-6\n", tc1_line + "\n" if tc1_line else ""))
+    return tmp_path, models / real.resistors.name
+
+
+def test_vt_ln8():
+    value = sizing.vt_ln8(27.0)
+    print(f"VT ln 8 at 300.15 K: {value * 1e3:.4f} mV")
+    assert value == pytest.approx(53.78e-3, rel=1e-3)
+
+
+def test_vbe_slope_is_negative(tmp_path):
+    need_ngspice()
+    spice = sizing.Ngspice(sizing.Models(), tmp_path)
+    npn = sizing.at_current(sizing.measure_npn(spice, "hbt_typ"), 1e-6)
+    print(f"Vbe {npn['vbe'] * 1e3:.1f} mV, slope {npn['vbe_slope'] * 1e3:+.3f} mV/K at 1 uA and 27 C")
+    assert npn["vbe_slope"] < 0
+    assert -2.5e-3 < npn["vbe_slope"] < -1.0e-3
+
+
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as error:
+        sizing.Models()
+    print(error.value)
+    assert f"{tmp_path}/{KIT}/libs.tech/ngspice/models/cornerHBT.lib" in str(error.value)
+
+    with pytest.raises(SystemExit) as stop:
+        sizing.main([])
+    print(stop.value.code)
+    assert "cornerHBT.lib" in str(stop.value.code)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match=r"nokit/libs\.tech/ngspice/models/\S+\.lib") as error:
+        sizing.Models(kit="nokit")
+    print(error.value)
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT") as error:
+        sizing.Models()
+    print(error.value)
+
+
+@pytest.mark.parametrize("tc1_line", BROKEN_TC1, ids=["letter", "empty", "deleted"])
+def test_garbled_resistor_file_fails(tmp_path, monkeypatch, tc1_line):
+    pdk_root, path = broken_kit(tmp_path, tc1_line)
+    models = sizing.Models(pdk_root=pdk_root)
+    with pytest.raises(KitError) as error:
+        sizing.read_resistor_tc(models.resistors)
+    print(f"tc1 line {tc1_line!r}: {error.value}")
+    assert str(path) in str(error.value)
+
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+    with pytest.raises(SystemExit) as stop:
+        sizing.main([])
+    assert str(path) in str(stop.value.code)
+
+
+def test_box_tc_on_hand_values():
+    # Unequal excursions above and below 0.800 V, in both directions and orders
+    for values, middle in (([0.800, 0.801, 0.7998], 0.8004), ([0.800, 0.799, 0.8002], 0.7996)):
+        expected = 1.2e-3 / middle / 165 * 1e6
+        for order in (values, values[::-1]):
+            found = sizing.box_tc(order)
+            print(f"{order}: {found:.4f} ppm/C, expected {expected:.4f}")
+            assert found == pytest.approx(expected, rel=1e-9)
+    assert sizing.box_tc([0.8, 0.8]) == 0
+    with pytest.raises(ValueError):
+        sizing.box_tc([0.8])
+
+
+@pytest.mark.parametrize("value, running", [(0.641, True), (0.6399, False), (0.959, True), (0.9601, False)])
+def test_running_state_threshold(value, running):
+    print(f"{value} V against 0.8 V at 27 C, running {running}")
+    temperatures, values = [27, 125, -40], [0.8, 0.8, value]
+    if running:
+        sizing.check_running(temperatures, values, 0.8, "hand")
+    else:
+        with pytest.raises(sizing.SimulationError, match="run hand.*-40 C"):
+            sizing.check_running(temperatures, values, 0.8, "hand")
+
+
+def test_rhigh_fraction_from_the_kit():
+    coefficients = sizing.read_resistor_tc(sizing.Models().resistors)
+    fraction = sizing.rhigh_fraction(coefficients)
+    print(f"tc1 rppd {coefficients['rppd'][0] * 1e6:.0f} ppm/K, rhigh {coefficients['rhigh'][0] * 1e6:.0f} ppm/K, "
+          f"rhigh fraction {fraction:.4f}")
+    assert 0.05 < fraction < 0.09
+
+
+def test_failed_run_is_named(tmp_path):
+    need_ngspice()
+    spice = sizing.Ngspice(sizing.Models(), tmp_path)
+    with pytest.raises(sizing.SimulationError, match="run unknown_part") as error:
+        spice.run("unknown_part", "a part the kit lacks", ["XQ1 a a 0 0 npn99"], [("op", "unknown_part", ["v(a)"])])
+    print(error.value)
+
+
+def test_sizing_writes_the_design(tmp_path, capsys):
+    need_ngspice()
+    out = tmp_path / "sizing.toml"
+    assert sizing.main(["--out", str(out)]) == 0
+    text = out.read_text()
+    design = tomllib.loads(text)
+    print(text)
+    assert text.startswith("# Generated by `python3 -m avegap.sizing`")
+    assert sorted(design["resistors"]) == ["r0l", "r0u", "r1a", "r1b", "r2h", "r2l", "r2u"]
+    assert design["resistors"]["r1a"] == pytest.approx(1.03 * design["resistors"]["r1b"], rel=2e-3)
+    assert design["design"]["branch_current_ua"] == pytest.approx(2.5, abs=0.005)
+    assert design["design"]["box_tc_ppm"] < 10
+    assert design["trim"]["magnitude_step_pct"] == pytest.approx(16 / 31, abs=1e-3)
+    assert math.isclose(design["trim"]["ratio_step_pct"], 2 * design["trim"]["ratio_range_pct"] / 7, abs_tol=1e-3)
+    assert "comparison only" in capsys.readouterr().out

@@ -2,7 +2,7 @@
 
 avegap is a Python library of layout primitives for IHP SG13G2, written with klayout.db and its own device generators, and the analog blocks that are built from it: a trimmed current-mode (Banba) bandgap reference that gives 0.800 V and a zero-TC current from 3.3 V, and a bias bank with eight cascoded 5 uA outputs. Each block is drawn from source, simulated with the kit's models and judged by the sign-off command.
 
-The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS.
+The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
 
 ## Getting started
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools below, run these two commands from the top of 
     make
     make test
 
-`make` draws every layout into build/gds and types out every netlist into build/netlists. `make test` runs the unit tests with pytest, then `signoff run` on every configuration under signoff/, and prints signoff/pending, the list of what is not met yet. `bash .ci/run` does the same after it installs the Python and Debian packages that the project uses, and prints the time of each part.
+`make` runs the core sizing (and prints its table), draws every layout into build/gds, and writes every netlist into build/netlists, the reference's with xschem in batch. `make test` runs the unit tests with pytest, then `signoff run` on every configuration under signoff/, and prints signoff/pending, the list of what is not met yet. `bash .ci/run` does the same after it installs the Python and Debian packages that the project uses, and prints the time of each part.
 
 ## What you need
 
@@ -20,7 +20,8 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
 | IHP SG13G2 under `$PDK_ROOT` | rule values, layer table, the SG13_dev PCells and the ngspice models |
 | Python 3.11 with `klayout` | the layout library (`pip install -e ".[test]"` also installs pytest) |
-| ngspice | benches and the bench tests |
+| ngspice | benches, the sizing and the bench tests |
+| xschem | netlists the reference schematic, with the kit's xschemrc |
 | Magic, Netgen and KLayout | called by `signoff` for extraction, LVS and DRC |
 
 `PDK_ROOT` must be set to the folder that holds ihp-sg13g2. A missing or garbled kit file stops the build with a message that names the file.
@@ -34,6 +35,7 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | `avegap.route` | straps, via arrays, via stacks and labelled pins |
 | `avegap.primitives` | the primitives, each a class that draws one cell and reports its ports |
 | `avegap.build` | draws the cells that case files describe |
+| `avegap.sizing` | sizes the reference core from the kit's npn13G2, rppd and rhigh models |
 
 A cell is described by one TOML file in tests/cases, named after the cell:
 
@@ -69,6 +71,83 @@ The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and pr
 | tt | 1.0238 | 1.0235 |
 | ss_cold | 1.0127 | 1.0123 |
 | ff_hot | 1.0407 | 1.0407 |
+
+## The bandgap reference
+
+bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the PTAT resistor R0 in branch B equal to node a of branch A, so the branch current is Vbe/R1 plus dVbe/R0 and has no first-order temperature coefficient. A cascoded sg13_hv_pmos mirror copies that current into branch A, branch B, the output ladder R2 (VREF is its tap) and two units for IZTC. R2 holds a series rhigh part of 6.88% that cancels the +170 ppm/C of rppd, so VREF and IZTC are flat together. R1a is drawn 3% above R1b, which drives the core out of its low-current states. The trim inputs are ports only in this version, and R0 and R2 are drawn at their mid codes.
+
+| Port | Type | Description |
+|---|---|---|
+| VDD | supply | 3.0 V to 3.6 V |
+| VSS | ground | substrate and core ground |
+| VREF | analog output | 0.800 V after calibration, to a high-impedance input |
+| VREFGND | analog ground | bottom of the R2 ladder, tied to VSS outside the block |
+| IZTC | current output | 5 uA sourced from VDD |
+| TRIM_MAG[4:0] | digital input | magnitude code (not connected yet) |
+| TRIM_RATIO[2:0] | digital input | PTAT/CTAT-ratio code (not connected yet) |
+
+The op-amp is a two-stage Miller amplifier with a PMOS input pair of 250 um2 a device in its own well, an NMOS mirror load and an NMOS common-source second stage. Its Miller capacitor is a 50 um by 50 um cap_cmim with 200 um of rppd in series. The mirror devices are 8 um by 8 um (64 um2). The start-up copies the core current into a sense resistor that is 70% rhigh and 30% rppd, so its release point tracks the Vbe of the low-current states over temperature. An NMOS inverter with a weak pull-up drives the pull-down on the mirror gate line and a source follower that lifts the op-amp's first-stage output, so the op-amp resumes from its working point. A second, switched copy of the core current adds hysteresis once the core runs.
+
+The nets that the benches force or probe carry these labels, which the layout will use too: pgate (mirror gate line), pcas (cascode gate), sense (sense node), kick (pull-down gate), a and tap (op-amp inputs).
+
+### Sizing
+
+`python3 -m avegap.sizing` recomputes the core from the kit's models by ngspice runs at the design current, and writes the design values that the schematic uses to build/sizing/bandgap_ref_sizing.toml. The committed copy, schematics/bandgap_ref_sizing.toml, is held equal to it by a [[rebuilt]] entry, and a test holds the schematic's resistor lengths equal to it. These figures are from that command:
+
+| Figure | Model | Notes, for comparison only |
+|---|---|---|
+| VT ln 8 at 300.15 K | 53.78 mV | |
+| Vbe of Q1 at 1.045 uA | 666.5 mV | |
+| dVbe/dT of Q1 | -1.403 mV/K | about -2.2 mV/K (Basic principle of the bandgap reference circuit, section 1) |
+| dVbe of the 1:8 pair | 55.07 mV | |
+| d(dVbe)/dT per unit ln ratio | +0.0926 mV/K | +0.086 mV/K (same, section 1) |
+| R1/R0, first order at 27 C | 8.277 | |
+| R1b/R0L for the flattest box | 7.666 | R3/R1 = 2.3066 belongs to another topology (same, section 1.1) |
+| rhigh fraction of R2 | 0.0688 | |
+| Ratio trim range and step | +-15.1%, 4.314% | |
+| Magnitude trim range and step | +-8.0%, 0.516% | |
+
+### Simulation settings
+
+The kit's npn13G2 units are instantiated with selft=0. With the kit's self-heating node, ngspice 45 stops with NaN ("The temperature limiting function received NaN") in this circuit's operating point and start-up transients. At about 1 uW a unit the rise is a few mK. Note that the extracted netlists of a later layout will carry the kit's default, so this must be looked at again there.
+
+signoff/bandgap_ref.toml sets `method=gear rshunt=1e12` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. At -40 C the Newton iteration of the operating point fails, and ngspice falls back on a transient. Its default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it.
+
+### Benches
+
+| Bench | Prints |
+|---|---|
+| supply | idd_ua with IZTC delivering into 1 V |
+| startup | running_vref_v from a plain operating point, then ramp_10us_settle_us, ramp_1ms_settle_us and zero_state_settle_us, with kick_gate_v and the final VREF after each transient |
+| mirror | ratio_error_pct of I(IZTC) against twice I(VREFGND) |
+| stability | phase_margin_deg of the core loop, from the return ratio at pgate with the op-amp inputs held at AC ground (Blackman) |
+| fixed_code | vref_v at 27 C and 3.3 V, tc_ppm from -40 C to 125 C, line_mv_per_v from 3.0 V to 3.6 V and iztc_tc_ppm, at the mid codes |
+| release | release_pct, the core current at which the start-up lets go, as a share of the running current |
+
+Settling is the time from the end of the ramp, or from time zero in the forced case, until VREF stays within 1% of the running value. It is clamped at 0 and reads the transient's length when VREF never settles. The forced case also fails when the gate line does not start within 10 mV of VDD, or VREF does not start below 10% of the running value.
+
+These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic, before any layout:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| supply, supply_mc | at most 40 uA | 30.98 uA, 29.96 uA | ff_hot at -40 C, tt sample 10 |
+| startup_ramp_10us, _mc | at most 50 us | 10.21 us, 9.39 us | ff_hot, tt sample 6 |
+| startup_ramp_1ms, _mc | at most 50 us | 0 us, 0 us | every run |
+| startup_zero_state, _mc | at most 50 us | 16.74 us, 14.42 us | ss_cold, tt sample 1 |
+| startup_off, _mc | at most 0.1 V | 6.6 mV, 4.0 mV | ff_hot, tt sample 6 |
+| mirror, mirror_mc | -2% to 2% | 0.0001%, 0.78% (3 sigma) | ss_cold, tt |
+| stability (own, printed) | at least 45 deg | 70.65 deg | tt |
+| startup_release (printed) | 60% to 85% | 64.3% (71.7% tt, 70.4% ss_cold) | ff_hot |
+
+At the drawn mid codes, before calibration, `signoff sim signoff/bandgap_ref.toml fixed_code --schematic` gives:
+
+| Corner | VREF at 27 C | Box TC | IZTC box TC | Line |
+|---|---|---|---|---|
+| tt | 0.8001 V | 2.88 ppm/C | 32.2 ppm/C | 0.0060 mV/V |
+| ss_cold | 0.8116 V | 4.23 ppm/C | 23.2 ppm/C | 0.0072 mV/V |
+| ff_hot | 0.7886 V | 15.49 ppm/C | 38.3 ppm/C | 0.0043 mV/V |
+
+The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
 ## Repository
 
