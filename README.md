@@ -111,7 +111,7 @@ The nets that the benches force or probe carry these labels, which the layout wi
 
 The kit's npn13G2 units are instantiated with selft=0. With the kit's self-heating node, ngspice 45 stops with NaN ("The temperature limiting function received NaN") in this circuit's operating point and start-up transients. At about 1 uW a unit the rise is a few mK. Note that the extracted netlists of a later layout will carry the kit's default, so this must be looked at again there.
 
-signoff/bandgap_ref.toml sets `method=gear rshunt=1e12` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. At -40 C the Newton iteration of the operating point fails, and ngspice falls back on a transient. Its default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it.
+signoff/bandgap_ref.toml sets `method=gear rshunt=1e12` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. At -40 C the Newton iteration of the operating point fails, and ngspice falls back on a transient. Its default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it. This is enough for the signed-off runs (the three corners and 40 samples at tt), but not yet for samples at ss_cold: a first probe there found no operating point in 13 of 20 samples, which the crossing study must solve first.
 
 ### Benches
 
