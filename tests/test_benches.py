@@ -20,7 +20,7 @@ def run(tmp_path, bench, cell, vdd=3.3):
     deck.write_text("\n".join([title, f".param vdd={vdd}", f".subckt bandgap_ref {PORTS}", cell, ".ends", body]))
     result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path)
     figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", result.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
     print(bench, figures)
     return figures, result
@@ -165,3 +165,31 @@ def test_fixed_code_refuses_a_dead_core_in_the_sweep(tmp_path):
     assert result.returncode != 0
     assert "a dead core" in result.stdout
     assert "tc_ppm" not in figures
+
+
+def releasing_cell(share):
+    """The VREF branch current rises linearly as the gate line falls below VDD,
+    and the pull-down gate drops once that current passes a share of 2.5 uA.
+
+    The gate line rests at VDD - 1 V through 1 kohm, where the current is 2.5 uA."""
+    return "\n".join([
+        "Rg pgate gbias 1k",
+        "Eg gbias VDD VDD 0 -0.30303",
+        "Bi VDD VREFGND I = 2.5u * max(v(VDD) - v(pgate), 0)",
+        f"Bk kick 0 V = v(VDD) / (1 + exp((2.5u * max(v(VDD) - v(pgate), 0) - {share} * 2.5u) / 10n))",
+        "Rkeep VREF 0 1k",
+        "Riztc IZTC 0 1",
+    ])
+
+
+@pytest.mark.parametrize("share", [0.6, 0.75])
+def test_release_reads_the_threshold_share(tmp_path, share):
+    figures, result = run(tmp_path, "release", releasing_cell(share))
+    assert result.returncode == 0, result.stdout[-2000:]
+    print(f"hand {share * 100:.1f} %")
+    assert figures["release_pct"][0] == pytest.approx(share * 100, abs=0.5)
+
+
+def test_release_fails_when_the_pull_down_never_lets_go(tmp_path):
+    figures, result = run(tmp_path, "release", releasing_cell(10))
+    assert "release_pct" not in figures
