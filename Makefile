@@ -11,8 +11,10 @@ SCHEMATICS := build/netlists/bandgap_ref.spice
 SOURCES := $(shell find avegap -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/bandgap_ref.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NPN_GDS := $(filter build/gds/npn_array_%,$(GDS))
+SHOW_PENDING ?= yes
 
-.PHONY: all gds netlists sizing test unit signoff clean
+.PHONY: all gds netlists sizing test unit checks signoff clean
 
 all: sizing gds netlists
 
@@ -44,9 +46,9 @@ build/netlists/npn_array_%.spice: tests/cases/npn_array_%.toml schematics/npn_ar
 	@mkdir -p $(@D)
 	$(PYTHON) schematics/npn_array.py $< > $@
 
-# Build, unit tests and sign-off, each timed
+# Build, unit tests, own checks and sign-off, each timed
 test:
-	@status=0; for part in all unit signoff; do \
+	@status=0; for part in all unit checks signoff; do \
 		begin=$$(date +%s); echo "== make $$part"; \
 		$(MAKE) --no-print-directory $$part || status=1; \
 		echo "== make $$part: $$(( $$(date +%s) - begin )) s"; \
@@ -56,13 +58,19 @@ test:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration, then show what stays open
+# Own layout checks on every built layout
+checks: gds
+	$(PYTHON) -m avegap.checks guard-rings $(GDS)
+	$(PYTHON) -m avegap.checks npn-array $(NPN_GDS)
+
+# Sign off every configuration, then show what stays open. .ci/run sets
+# SHOW_PENDING=no and prints the list itself at its end.
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	if [ "$(SHOW_PENDING)" = yes ]; then echo "== signoff/pending"; cat signoff/pending; fi; exit $$status
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 # Build cell layouts from case files
 
 import argparse
+import inspect
 import sys
 import tomllib
 from pathlib import Path
@@ -21,14 +22,34 @@ def read_case(path):
             raise ValueError(f"{path}: needs {key} as a string")
     if path.stem != case["cell"]:
         raise ValueError(f"{path}: the file must be named after its cell {case['cell']}")
+    try:
+        check_parameters(case)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
     return case
 
 
-def make(case, tech):
+def check_parameters(case):
+    """Refuse a parameter table that the primitive cannot take, naming the parameter."""
     kinds = primitives.registry()
     if case["primitive"] not in kinds:
         raise ValueError(f"no primitive {case['primitive']}; there are {', '.join(sorted(kinds))}")
-    primitive = kinds[case["primitive"]](case["cell"], **case.get("parameters", {}))
+    kind = kinds[case["primitive"]]
+    parameters = case.get("parameters", {})
+    if not isinstance(parameters, dict):
+        raise ValueError(f"parameters must be a table, not {parameters!r}")
+    allowed = [name for name in inspect.signature(kind.__init__).parameters if name not in ("self", "name")]
+    for name in parameters:
+        if name not in allowed:
+            raise ValueError(f"{case['primitive']} has no parameter {name}; it takes {', '.join(allowed)}")
+
+    # The primitive's own range checks
+    kind(case["cell"], **parameters)
+
+
+def make(case, tech):
+    check_parameters(case)
+    primitive = primitives.registry()[case["primitive"]](case["cell"], **case.get("parameters", {}))
     layout = db.Layout()
     layout.dbu = 0.001
     cell = primitive.draw(layout, tech)
@@ -41,12 +62,20 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     args = parser.parse_args(argv)
 
-    tech = kit.Tech()
+    try:
+        tech = kit.Tech()
+    except kit.KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for path in args.cases:
-        case = read_case(path)
-        layout, cell, _ = make(case, tech)
+        try:
+            case = read_case(path)
+            layout, cell, _ = make(case, tech)
+        except (ValueError, kit.KitError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         target = out / f"{case['cell']}.gds"
         layout.write(str(target))
         box = cell.dbbox()

@@ -1,8 +1,12 @@
 # Device generators
 
+import atexit
 import dataclasses
 import importlib
+import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -11,9 +15,12 @@ from avegap.tech import KitError
 
 PCELL_LIBRARY = "SG13_dev"
 
+scratch_folder = None
+
 
 def load_pcells(tech):
     """Register the kit's PCell library with KLayout, once."""
+    global scratch_folder
     if db.Library.library_by_name(PCELL_LIBRARY) is not None:
         return
     klayout = tech.root / "libs.tech" / "klayout"
@@ -24,9 +31,23 @@ def load_pcells(tech):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
 
-    # The library module registers SG13_dev when it is imported
+    # Move tempfile into a folder of this process alone. The library writes
+    # preprocessed modules under fixed names (bondpad_code_pre.py) into the
+    # temporary folder and deletes them after use, which breaks builds that
+    # run at the same time.
+    if scratch_folder is None:
+        scratch_folder = tempfile.mkdtemp(prefix="avegap-pcells-", dir=tempfile.gettempdir())
+        atexit.register(shutil.rmtree, scratch_folder, ignore_errors=True)
+        tempfile.tempdir = scratch_folder
+        os.environ["TMPDIR"] = scratch_folder
+
+    # The library module registers SG13_dev when it is imported. It calls
+    # sys.exit when one of its modules fails, after printing the traceback.
+    loader = klayout / "python" / "sg13g2_pycell_lib" / "__init__.py"
     try:
         importlib.import_module("sg13g2_pycell_lib")
+    except SystemExit as error:
+        raise KitError(f"{loader} exited with code {error.code} while loading the PCell library") from None
     except Exception as error:
         raise KitError(f"the kit's PCell library does not load: {error}") from None
     if db.Library.library_by_name(PCELL_LIBRARY) is None:

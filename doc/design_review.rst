@@ -98,3 +98,43 @@ A second reading of the plan and the specification found the three cases below. 
      - serious
      - fixed_code also measures the box TC of the current through the IZTC pin, and a test holds trimmed's iztc_tc_ppm within 5% of it at the same codes.
      - not built yet: fixed_code (part 2) and trimmed (part 3), pending row avegap:stretch:iztc_tc
+
+Layout probe of the npn array
+-----------------------------
+
+A probe of the signed-off npn13G2 array tried each case below on a copy of the project. Cases 1 to 4 passed every test and check of that time. Each is now kept as a patch under tests/faults that a test applies to a copy, and the project without the patch passes the same test. The figures are from ``pytest tests/test_layout_faults.py tests/test_checks.py tests/test_parallel_build.py`` and from ``signoff run signoff/primitives.toml`` (SIGNOFF PASS, with guard_ring_open caught).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Failing case
+     - Covered by
+   * - P1
+     - Q1 wired to a corner unit and the centre unit wired into Q2. The centroid test read the generator's own list of units, and LVS cannot see where a device sits.
+     - ``python3 -m avegap.checks npn-array`` traces C1, B1, E1, C2, B2 and E2 from the port labels through the drawn metal and vias to the emitter windows and unit contacts, and computes the centroids from that. tests/faults/corner_wired_as_q1.patch reads 10990.6 nm apart; the centroid test in tests/test_npn_array.py uses the same trace.
+   * - P2
+     - A centre unit drawn with 0.92 um emitters passes LVS, which compares the npn13G2 emitter count only.
+     - The same check holds every unit's windows to the kit symbol's 0.07 by 0.9 um and the schematic's emitter count. tests/faults/long_centre_emitter.patch is caught. signoff's LVS still matches that copy (extracted we=0.92u), so the row avegap:tool:npn_emitter_size stays open.
+   * - P3
+     - Two builds at once collide on the fixed file names that the kit's PCell loader writes into the temporary folder, and the loader's sys.exit escapes as a bare exit.
+     - Each build process gets its own temporary folder before the library loads, and a SystemExit becomes a KitError that names the loader's file. tests/test_parallel_build.py runs four builds at once, five times, and a build with the fixed names blocked; tests/faults/shared_tmpdir.patch makes the blocked build fail.
+   * - P4
+     - The p+ ring cut open by 1 um in Activ and Metal1 passes every check.
+     - ``python3 -m avegap.checks guard-rings``, run by ``make checks`` on every built layout, and the [[fault]] guard_ring_open in signoff/primitives.toml. tests/test_checks.py covers a closed ring, a one-grid-step cut in Activ and in Metal1, the contact gap at and one step past 0.56 um, a ring on VDD or on no net, a unit outside the ring, two rings with either one open, and a missing or garbled file.
+   * - P5
+     - The row avegap:check:latchup_tie_distance said that no measurement was written, while a unit test measures the array.
+     - The row now says what exists (a unit test that measures the corners of every N+ area, 9.38 to 10.17 um against 20 um) and what does not (a script on every layout, and the comparison with the kit's LU.b deck, which needs the MOS cells).
+   * - P6
+     - ``ny = 2`` or ``parameters = 3`` in a case file ended in a TypeError that did not name the file, and schematics/npn_array.py wrote Nx=1 for nx = 1.5.
+     - avegap.build refuses both with a message that names the file and the parameter, and schematics/npn_array.py reads the case through the same code (tests in tests/test_build.py and tests/test_schematics.py).
+   * - P7
+     - npn_dvbe reads the same on the schematic and the extracted cells, because the npn13G2 wiring is extracted without resistance.
+     - README gives the emitter path resistance (13.93 Ohm for Q1 against 5.02 Ohm for the Q2 group in npn_array_nx1) and its dVbe error (+9.3 uV, 169 ppm), worked out by hand and by a script outside the project.
+   * - P8
+     - .ci/run printed signoff/pending twice.
+     - .ci/run calls ``make test SHOW_PENDING=no`` and prints the list once at its end.
+   * - P9
+     - The array was signed off in two sizes.
+     - tests/cases/npn_array_nx4.toml adds a third, signed off with the others (DRC, LVS, npn_dvbe 1.0121 to 1.0409).

@@ -2,14 +2,18 @@
 # Netlist of the npn13G2 3x3 array
 
 import sys
-import tomllib
 from pathlib import Path
+
+# Run from a checkout without an installed package too
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from avegap import build  # noqa: E402
 
 PORTS = "C1 B1 E1 C2 B2 E2 VSS"
 
 
 def netlist(case_path):
-    case = tomllib.loads(Path(case_path).read_text())
+    case = build.read_case(case_path)
     cell = case["cell"]
     nx = int(case.get("parameters", {}).get("nx", 1))
     lines = [
@@ -28,4 +32,8 @@ def netlist(case_path):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: npn_array.py CASE.toml")
-    sys.stdout.write(netlist(sys.argv[1]))
+    try:
+        text = netlist(sys.argv[1])
+    except ValueError as error:
+        sys.exit(f"error: {error}")
+    sys.stdout.write(text)

@@ -34,3 +34,28 @@ def test_build_writes_gds(tmp_path, capsys):
     assert build.main(["tests/cases/npn_array_nx1.toml", "--out", str(tmp_path)]) == 0
     assert (tmp_path / "npn_array_nx1.gds").stat().st_size > 10000
     assert "npn_array_nx1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[parameters]\nny = 2\n", "npn_array has no parameter ny; it takes nx"),
+    ("parameters = 3\n", "parameters must be a table, not 3"),
+    ("[parameters]\nnx = 1.5\n", "nx must be a whole number of emitters from 1 to 8, not 1.5"),
+    ("[parameters]\nnx = 9\n", "nx must be a whole number of emitters from 1 to 8, not 9"),
+    ("[parameters]\nnx = \"2\"\n", "nx must be a whole number of emitters from 1 to 8, not '2'"),
+])
+def test_bad_parameters_name_file_and_parameter(tmp_path, capsys, table, message):
+    path = tmp_path / "npn_array_nx3.toml"
+    path.write_text(f'cell = "npn_array_nx3"\nprimitive = "npn_array"\n{table}')
+    with pytest.raises(ValueError, match=f"^{path}: "):
+        build.read_case(path)
+    assert build.main([str(path), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert error.strip() == f"error: {path}: {message}"
+
+
+def test_edge_sizes_are_accepted(tmp_path):
+    for nx in (1, 8):
+        path = tmp_path / f"npn_array_nx{nx}.toml"
+        path.write_text(f'cell = "npn_array_nx{nx}"\nprimitive = "npn_array"\n[parameters]\nnx = {nx}\n')
+        assert build.read_case(path)["parameters"]["nx"] == nx

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from avegap import build
+from avegap import build, checks
 
 CASES = sorted(Path("tests/cases").glob("npn_array_*.toml"))
 
@@ -17,31 +17,18 @@ def drawn(request, tech):
     return layout, cell, array
 
 
-def assert_common_centroid(array, tech):
-    centroids = array.emitter_centroids(tech)
-    offset = centroids["1"].distance(centroids["2"])
-    print(f"{array.name}: centroids {centroids['1']} and {centroids['2']}, {offset * 1000:.1f} nm apart")
-    assert offset <= tech.grid, f"the groups' emitter centroids are {offset * 1000:.1f} nm apart"
+def test_at_least_three_sizes():
+    assert len(CASES) >= 3
 
 
-def test_at_least_two_sizes():
-    assert len(CASES) >= 2
-
-
-def test_groups_share_a_centroid(drawn, tech):
-    _, _, array = drawn
-    assert [group for _, group in array.instances].count("1") == 1
-    assert [group for _, group in array.instances].count("2") == 8
-    assert_common_centroid(array, tech)
-
-
-@pytest.mark.parametrize("step", [(2, 0), (0, -2), (1, 1)])
-def test_shifted_group_is_caught(tech, step):
-    layout, _, array = build.make(build.read_case(CASES[0]), tech)
-    centre = next(instance for instance, group in array.instances if group == "1")
-    centre.transform(db.DTrans(step[0] * tech.grid, step[1] * tech.grid))
-    with pytest.raises(AssertionError, match="apart"):
-        assert_common_centroid(array, tech)
+def test_groups_share_a_centroid(drawn, tech, tmp_path):
+    layout, cell, array = drawn
+    path = tmp_path / f"{array.name}.gds"
+    layout.write(str(path))
+    figures, problems = checks.check_npn_array(path, f"schematics/{array.name}.spice", tech)
+    print(f"{array.name}: {figures}")
+    assert problems == []
+    assert figures["units"] == 9 and figures["offset"] <= tech.grid
 
 
 def test_ports_are_labelled_on_metal(drawn, tech):
@@ -89,6 +76,6 @@ def test_nplus_lies_near_a_substrate_tie(drawn, tech):
 def test_unknown_size_fails():
     from avegap.primitives.npn_array import NpnArray
 
-    for nx in (0, 1.5, 9):
-        with pytest.raises(ValueError):
+    for nx in (0, 1.5, 9, True, "2"):
+        with pytest.raises(ValueError, match="nx must be"):
             NpnArray("bad", nx)

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 DECK = Path("benches/npn_array.sp")
+CELLS = sorted(path.stem for path in Path("tests/cases").glob("npn_array_*.toml"))
 
 
 def stub(cell, centre_area, outer_area):
@@ -25,14 +26,14 @@ def run(tmp_path, temperature, centre_area=1, outer_area=8):
         pytest.fail("ngspice is not installed")
     title, *body = DECK.read_text().splitlines()
     deck = [title, ".model ideal D(IS=1e-16 N=1 RS=0)", f".temp {temperature}"]
-    deck += [stub(cell, centre_area, outer_area) for cell in ("npn_array_nx1", "npn_array_nx2")]
+    deck += [stub(cell, centre_area, outer_area) for cell in CELLS]
     path = tmp_path / "bench.sp"
     path.write_text("\n".join(deck + body) + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
     values = [float(value) for value in re.findall(r"^dvbe_ratio = (\S+)", result.stdout, re.M)]
     print(f"{temperature} C, areas {centre_area}:{outer_area}: {values}")
     assert result.returncode == 0, result.stderr
-    assert len(values) == 2, result.stdout
+    assert len(values) == len(CELLS), result.stdout
     return values
 
 

@@ -25,3 +25,14 @@ def test_nine_units_and_no_multiplier(case):
     assert sum(line.startswith("XQ1 C1 B1 E1 ") for line in units) == 1
     assert not any(re.search(r"\bm\s*=", line, re.I) for line in lines)
     assert lines[1] == f".subckt {case.stem} C1 B1 E1 C2 B2 E2 VSS"
+
+
+@pytest.mark.parametrize("table, parameter", [("[parameters]\nnx = 1.5\n", "nx must be"),
+                                              ("[parameters]\nny = 2\n", "no parameter ny")])
+def test_bad_case_is_refused(tmp_path, table, parameter):
+    path = tmp_path / "npn_array_nx3.toml"
+    path.write_text(f'cell = "npn_array_nx3"\nprimitive = "npn_array"\n{table}')
+    result = subprocess.run([sys.executable, "schematics/npn_array.py", str(path)], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.startswith(f"error: {path}: ") and parameter in result.stderr

@@ -6,7 +6,6 @@ from avegap import devices, route
 from avegap.primitives import Primitive
 from avegap.tech import KitError
 
-GROUPS = ("1", "2")
 CENTRE = (1, 1)
 TRUNK_ORDER = ["C2", "B2", "E2", "E1", "B1", "C1"]
 TRACK_WIDTH = 0.4
@@ -49,8 +48,8 @@ class NpnArray(Primitive):
 
     def __init__(self, name, nx=1):
         super().__init__(name)
-        if int(nx) != nx or not 1 <= nx <= 8:
-            raise ValueError(f"nx must be a whole number of emitters from 1 to 8, not {nx}")
+        if isinstance(nx, bool) or not isinstance(nx, (int, float)) or int(nx) != nx or not 1 <= nx <= 8:
+            raise ValueError(f"nx must be a whole number of emitters from 1 to 8, not {nx!r}")
         self.nx = int(nx)
         self.units = {}
         self.instances = []
@@ -170,18 +169,3 @@ class NpnArray(Primitive):
             old_left, old_right, _ = reach[net, row]
             left, right = min(left, old_left), max(right, old_right)
         reach[net, row] = (left, right, y)
-
-    def emitter_centroids(self, tech):
-        """Area-weighted centroid of each group's emitter windows, in um."""
-        sums = {group: [0.0, 0.0, 0.0] for group in GROUPS}
-        for instance, group in self.instances:
-            layout = instance.cell.layout()
-            windows = layout.layer(*tech.layer("EmWind.drawing"))
-            region = db.Region(instance.cell.begin_shapes_rec(windows)).transformed(instance.cplx_trans)
-            for polygon in region.each():
-                area = polygon.area()
-                centre = polygon.bbox().center()
-                sums[group][0] += area * centre.x * layout.dbu
-                sums[group][1] += area * centre.y * layout.dbu
-                sums[group][2] += area
-        return {group: db.DPoint(x / area, y / area) for group, (x, y, area) in sums.items()}

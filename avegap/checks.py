@@ -1,0 +1,388 @@
+# Own layout checks
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from avegap import route, tech as kit
+
+# Ring kind and net for each kind of matched device
+RING_OF = {"npn": ("p", "VSS")}
+RING_NAMES = {"p": "p+", "n": "n-well"}
+
+TERMINALS = ("C", "B", "E")
+NPN_SYMBOL = "libs.tech/xschem/sg13g2_pr/npn13G2.sym"
+
+
+class CheckError(RuntimeError):
+    """A layout or netlist that a check cannot read or judge."""
+
+
+def read_layout(path):
+    """Read a GDS file and return the layout and its one top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such layout file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{path}: not a readable layout: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError(f"{path}: holds {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+class Flat:
+    """Merged, flattened shapes of one cell, by layer name."""
+
+    def __init__(self, layout, cell, tech):
+        self.layout = layout
+        self.cell = cell
+        self.tech = tech
+        self.cache = {}
+
+    def __call__(self, name):
+        if name not in self.cache:
+            index = self.layout.find_layer(*self.tech.layer(name))
+            if index is None:
+                self.cache[name] = db.Region()
+            else:
+                self.cache[name] = db.Region(self.cell.begin_shapes_rec(index)).merged()
+        return self.cache[name]
+
+    def labels(self, name):
+        """Texts on a layer as (string, point) in database units."""
+        index = self.layout.find_layer(*self.tech.layer(name))
+        found = []
+        if index is None:
+            return found
+        shapes = self.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                found.append((shape.text_string, shapes.trans() * shape.text.trans.disp))
+            shapes.next()
+        return found
+
+
+def grow_net(flat, seed):
+    """Flood a net through Metal1 to Metal5 and their vias from seed regions, by layer name."""
+    net = {metal: db.Region() for metal in route.METALS}
+    net.update({metal: region.dup() for metal, region in seed.items()})
+    size = -1
+    while size != sum(region.count() for region in net.values()):
+        size = sum(region.count() for region in net.values())
+        for (lower, upper), via in route.VIAS.items():
+            vias = flat(via + ".drawing")
+            joined = vias.overlapping(net[lower]) + vias.overlapping(net[upper])
+            for metal in (lower, upper):
+                net[metal] = (net[metal] + flat(metal + ".drawing").overlapping(joined)).merged()
+    net["Cont"] = flat("Cont.drawing").overlapping(net["Metal1"])
+    return net
+
+
+def port_net(flat, name, path):
+    """The net that a port label names, from every label of that name on a metal."""
+    seed = {}
+    for metal in route.METALS:
+        points = [point for text, point in flat.labels(metal + ".text") if text == name]
+        if points:
+            marks = db.Region([db.Box(point, point).enlarged(1, 1) for point in points])
+            seed[metal] = flat(metal + ".drawing").interacting(marks)
+    if not seed or all(region.is_empty() for region in seed.values()):
+        raise CheckError(f"{path}: no port {name} labelled on metal")
+    return grow_net(flat, seed)
+
+
+def net_labels(flat, net):
+    """Every label that sits on a shape of a net."""
+    names = set()
+    for metal in route.METALS:
+        for text, point in flat.labels(metal + ".text"):
+            if not net[metal].interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty():
+                names.add(text)
+    return names
+
+
+# npn13G2 units
+
+def npn_units(flat, path):
+    """Each npn13G2 unit as its TRANS polygon and the emitter windows inside it."""
+    windows = flat("EmWind.drawing")
+    units = []
+    for polygon in flat("TRANS.drawing").each():
+        inside = windows.inside(db.Region(polygon))
+        if not inside.is_empty():
+            units.append((polygon, inside))
+    if windows.count() != sum(inside.count() for _, inside in units):
+        raise CheckError(f"{path}: an emitter window lies outside every npn13G2 TRANS region")
+    return units
+
+
+def npn_groups(path, tech):
+    """Group of every npn unit, traced from the ports C1, B1, E1 and C2, B2, E2 through the drawn wiring."""
+    layout, cell = read_layout(path)
+    flat = Flat(layout, cell, tech)
+    units = npn_units(flat, path)
+    if not units:
+        raise CheckError(f"{path}: no npn13G2 unit")
+
+    reached = [set() for _ in units]
+    for group in ("1", "2"):
+        for terminal in TERMINALS:
+            net = port_net(flat, terminal + group, path)
+            for index, (polygon, windows) in enumerate(units):
+                area = db.Region(polygon)
+                if terminal == "E":
+                    hit = not windows.inside(net["Metal1"]).is_empty()
+                else:
+                    hit = not net["Cont"].inside(area).is_empty()
+                if hit:
+                    reached[index].add(terminal + group)
+
+    groups = []
+    for (polygon, windows), nets in zip(units, reached):
+        centre = polygon.bbox().center().to_dtype(layout.dbu)
+        matches = [group for group in ("1", "2") if nets == {terminal + group for terminal in TERMINALS}]
+        if len(matches) != 1:
+            names = ", ".join(sorted(nets)) or "no port"
+            raise CheckError(f"{path}: the npn unit at {centre.x:.2f}, {centre.y:.2f} um is reached by {names}")
+        groups.append((matches[0], polygon, windows))
+    return layout, groups
+
+
+def emitter_centroids(layout, groups):
+    """Area-weighted centroid of each group's emitter windows, in um."""
+    sums = {}
+    for group, _, windows in groups:
+        total = sums.setdefault(group, [0.0, 0.0, 0.0])
+        for polygon in windows.each():
+            area = polygon.area()
+            centre = polygon.bbox().center()
+            total[0] += area * centre.x
+            total[1] += area * centre.y
+            total[2] += area
+    return {group: db.DPoint(x / area * layout.dbu, y / area * layout.dbu) for group, (x, y, area) in sums.items()}
+
+
+def kit_emitter(tech):
+    """Emitter window of one npn13G2 emitter as the kit's schematic symbol gives it to LVS, in um."""
+    path = tech.root / NPN_SYMBOL
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the npn13G2 symbol: {error.strerror}") from None
+    match = re.search(r'lvs_format="[^"]*\ble=(\S+)\s+we=(\S+)', text)
+    if not match:
+        raise CheckError(f"{path}: no le and we in the npn13G2 lvs_format")
+    return spice_number(match.group(2), path) * 1e6, spice_number(match.group(1), path) * 1e6
+
+
+def spice_number(text, path):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text.lower())
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise CheckError(f"{path}: {text!r} is not a number") from None
+
+
+def schematic_npn(path):
+    """Group and emitter count of every npn13G2 in a typed-out array netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the schematic: {error.strerror}") from None
+    devices = []
+    for line in lines:
+        if "npn13G2" not in line:
+            continue
+        match = re.fullmatch(r"X\S+ C([12]) B\1 E\1 VSS npn13G2 Nx=(\d+)", line.strip())
+        if not match:
+            raise CheckError(f"{path}: cannot read the line {line.strip()!r}")
+        devices.append((match.group(1), int(match.group(2))))
+    if not devices:
+        raise CheckError(f"{path}: no npn13G2 device")
+    return devices
+
+
+def check_npn_array(path, schematic, tech):
+    """The drawn npn array against its schematic: groups, common centroid and emitter windows."""
+    layout, groups = npn_groups(path, tech)
+    wanted = schematic_npn(schematic)
+    problems = []
+
+    # Group sizes as the schematic has them
+    for group in ("1", "2"):
+        drawn = sum(1 for name, _, _ in groups if name == group)
+        expected = sum(1 for name, _ in wanted if name == group)
+        if drawn != expected:
+            problems.append(f"group {group} has {drawn} units drawn and {expected} in the schematic")
+
+    # Common centroid from the traced groups
+    centroids = emitter_centroids(layout, groups)
+    if len(centroids) == 2:
+        offset = centroids["1"].distance(centroids["2"])
+        if offset > tech.grid:
+            problems.append(f"the emitter centroids of the groups are {offset * 1000:.1f} nm apart")
+    else:
+        offset = None
+
+    # Emitter windows of the schematic's device
+    width, length = kit_emitter(tech)
+    counts = {count for _, count in wanted}
+    if len(counts) != 1:
+        problems.append(f"the schematic mixes units of {sorted(counts)} emitters")
+    expected_count = min(counts)
+    sizes = sorted(round(value / layout.dbu) for value in (width, length))
+    for _, polygon, windows in groups:
+        centre = polygon.bbox().center().to_dtype(layout.dbu)
+        where = f"the unit at {centre.x:.2f}, {centre.y:.2f} um"
+        if windows.count() != expected_count:
+            problems.append(f"{where} has {windows.count()} emitter windows, the schematic {expected_count}")
+        for window in windows.each():
+            box = window.bbox()
+            if not window.is_box() or sorted((box.width(), box.height())) != sizes:
+                problems.append(f"{where} has an emitter window of {box.width() * layout.dbu:.3f} by "
+                                f"{box.height() * layout.dbu:.3f} um, not {width:.3f} by {length:.3f} um")
+    return {"units": len(groups), "offset": offset, "window": (width, length)}, [f"{path}: {text}" for text in problems]
+
+
+# Guard rings
+
+def matched_groups(flat, path):
+    """Matched devices by kind, each as a region of device areas."""
+    groups = {}
+    units = [polygon for polygon, _ in npn_units(flat, path)]
+    if units:
+        groups["npn"] = db.Region(units)
+    return groups
+
+
+def ring_activ(flat, kind):
+    """Ring-shaped tie diffusion of a kind: p+ outside any well, or n+ inside a well."""
+    activ = flat("Activ.drawing")
+    if kind == "p":
+        ties = (activ & flat("pSD.drawing")) - flat("NWell.drawing")
+    else:
+        ties = (activ & flat("NWell.drawing")) - flat("pSD.drawing")
+    return [polygon for polygon in ties.merged().each() if polygon.holes() > 0]
+
+
+def hole_around(polygon, devices):
+    """The hole of a ring polygon that holds every device, or None."""
+    for index in range(polygon.holes()):
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        if (devices - hole).is_empty():
+            return hole
+    return None
+
+
+def closed_around(region, devices):
+    """True when some polygon of a region is a loop whose hole holds every device."""
+    return any(hole_around(polygon, devices) is not None for polygon in region.merged().each())
+
+
+def ring_faults(flat, footprint, devices, net_name, gap, bridge):
+    """What is wrong with one diffusion loop as a guard ring: open Metal1 or contacts, or the wrong net."""
+    faults = []
+    metal = flat("Metal1.drawing") & footprint
+    if not closed_around(metal, devices):
+        faults.append("is not closed on Metal1")
+    contacts = flat("Cont.drawing") & footprint
+    if not closed_around(contacts.sized(bridge), devices):
+        faults.append(f"has a gap wider than {gap:.2f} um between contacts")
+
+    # Net of the ring from the labels on its wiring
+    net = grow_net(flat, {"Metal1": flat("Metal1.drawing").interacting(contacts)})
+    names = net_labels(flat, net)
+    if names != {net_name}:
+        faults.append(f"is tied to {', '.join(sorted(names)) or 'no labelled net'}, not {net_name}")
+    return faults
+
+
+def check_guard_rings(path, tech):
+    """Every matched group inside a ring closed on Activ, Cont and Metal1 and tied to its net."""
+    layout, cell = read_layout(path)
+    flat = Flat(layout, cell, tech)
+    groups = matched_groups(flat, path)
+    if not groups:
+        raise CheckError(f"{path}: no matched device group to check")
+
+    # Allow the gap that one missing contact of a row leaves, and no more
+    gap = tech.rule("Cnt_a") + 2 * max(tech.rule("Cnt_b"), tech.rule("Cnt_b1"))
+    bridge = round(gap / 2 / layout.dbu)
+
+    found, problems = [], []
+    for device, devices in groups.items():
+        kind, net_name = RING_OF[device]
+        ring = RING_NAMES[kind]
+        where = f"{path}: the {device} group ({devices.count()} devices)"
+
+        # Diffusion loops around the whole group, innermost first
+        loops = [polygon for polygon in ring_activ(flat, kind) if hole_around(polygon, devices) is not None]
+        if not loops:
+            problems.append(f"{where} lies in no {ring} ring that is closed on Activ")
+            continue
+        loops.sort(key=lambda polygon: polygon.area())
+
+        # Pass on the first loop that is whole; else report the innermost
+        faults = []
+        for loop in loops:
+            faults.append(ring_faults(flat, db.Region(loop), devices, net_name, gap, bridge))
+            if not faults[-1]:
+                break
+        if faults[-1]:
+            problems += [f"{where}: its {ring} ring {text}" for text in faults[0]]
+        else:
+            found.append(f"{device} group of {devices.count()} in a {ring} ring tied to {net_name}")
+    return found, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check built layouts beyond DRC and LVS.")
+    parser.add_argument("check", choices=["guard-rings", "npn-array"])
+    parser.add_argument("layouts", nargs="+", help="GDS files, one cell each")
+    parser.add_argument("--schematics", default="schematics",
+                        help="folder of the typed-out netlists, CELL.spice (npn-array)")
+    args = parser.parse_args(argv)
+
+    try:
+        tech = kit.Tech()
+    except kit.KitError as error:
+        print(f"error: {error}")
+        return 1
+    failed = False
+    for path in args.layouts:
+        try:
+            if args.check == "guard-rings":
+                found, problems = check_guard_rings(path, tech)
+                summary = "; ".join(found)
+            else:
+                schematic = Path(args.schematics) / (Path(path).stem + ".spice")
+                figures, problems = check_npn_array(path, schematic, tech)
+                summary = (f"{figures['units']} units traced from the ports, centroids "
+                           f"{figures['offset'] * 1000:.1f} nm apart, windows of {figures['window'][0]:.3f} "
+                           f"by {figures['window'][1]:.3f} um"
+                           if figures["offset"] is not None else f"{figures['units']} units traced")
+        except (CheckError, kit.KitError) as error:
+            print(f"FAIL {error}")
+            failed = True
+            continue
+        for problem in problems:
+            print(f"FAIL {problem}")
+        if problems:
+            failed = True
+        else:
+            print(f"pass {path}: {summary}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

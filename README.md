@@ -11,7 +11,7 @@ On a fresh machine with the tools below, run these two commands from the top of 
     make
     make test
 
-`make` runs the core sizing (and prints its table), draws every layout into build/gds, and writes every netlist into build/netlists, the reference's with xschem in batch. `make test` runs the unit tests with pytest, then `signoff run` on every configuration under signoff/, and prints signoff/pending, the list of what is not met yet. `bash .ci/run` does the same after it installs the Python and Debian packages that the project uses, and prints the time of each part.
+`make` runs the core sizing (and prints its table), draws every layout into build/gds, and writes every netlist into build/netlists, the reference's with xschem in batch. `make test` runs the unit tests with pytest, the project's own layout checks on every built layout (`make checks`), then `signoff run` on every configuration under signoff/, and prints signoff/pending, the list of what is not met yet. `bash .ci/run` does the same after it installs the Python and Debian packages that the project uses, prints the time of each part, and prints signoff/pending once at its end.
 
 ## What you need
 
@@ -35,6 +35,7 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | `avegap.route` | straps, via arrays, via stacks and labelled pins |
 | `avegap.primitives` | the primitives, each a class that draws one cell and reports its ports |
 | `avegap.build` | draws the cells that case files describe |
+| `avegap.checks` | the own layout checks: guard rings, and the npn array's groups, centroid and emitter windows traced from the drawn layout |
 | `avegap.sizing` | sizes the reference core from the kit's npn13G2, rppd and rhigh models |
 
 A cell is described by one TOML file in tests/cases, named after the cell:
@@ -45,7 +46,9 @@ A cell is described by one TOML file in tests/cases, named after the cell:
     [parameters]
     nx = 1
 
-To draw one cell, run `python3 -m avegap.build tests/cases/npn_array_nx1.toml`.
+To draw one cell, run `python3 -m avegap.build tests/cases/npn_array_nx1.toml`. A case file whose parameters are not a table, name a parameter that the primitive does not take, or give a value out of its range is refused with a message that names the file and the parameter.
+
+Builds can run in parallel (`make -j4 gds`). The kit's PCell loader writes preprocessed modules under fixed names (bondpad_code_pre.py among them) into the temporary folder and deletes them after use, so each build process moves its temporary folder into a private one before the library loads. When the loader itself exits, the build stops with a message that names the loader's file.
 
 ## The npn13G2 array
 
@@ -61,16 +64,35 @@ The array places nine npn13G2 units on the unit's own pitch, with Q1 in the cent
 |---|---|---|---|
 | npn_array_nx1 | 1 | 21.44 um by 22.67 um | 486.04 um2 |
 | npn_array_nx2 | 2 | 26.99 um by 22.67 um | 611.86 um2 |
+| npn_array_nx4 | 4 | 38.09 um by 22.67 um | 863.50 um2 |
 
 The schematics are typed out by schematics/npn_array.py from the same case files, and the committed netlists in schematics/ are held equal to the rebuilt ones.
 
+### Own layout checks
+
+LVS cannot see where a unit sits, and signoff's LVS compares the npn13G2 emitter count but not the emitter size. `python3 -m avegap.checks npn-array build/gds/npn_array_*.gds` therefore traces the nets from the ports C1, B1, E1 and C2, B2, E2 through the drawn metal and vias and finds the emitter windows and unit contacts that each net reaches. Each unit must be reached by the three ports of exactly one group, the group sizes must match the schematic in schematics/, the area-weighted emitter centroids of the two groups must lie within one grid step (5 nm) of each other, and every unit must hold the schematic's number of emitter windows, each exactly 0.07 um by 0.9 um as the kit's npn13G2 symbol gives it to LVS.
+
+`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (here the nine npn units) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
+
+### Emitter wiring resistance
+
+signoff extracts the npn13G2 wiring without resistance, so the bench gives the same dvbe_ratio on the schematic and on the extracted layout. The emitter wiring still carries each group's current. Q1 reaches E1 through one Via3 cut, while the eight Q2 units share the E2 trunk and one Via3 cut in each row, so the dVbe between the ports is larger than the dVbe of the junctions. The table gives this error at the reference's branch current of 1.045 uA in each group, from the kit's typical values of 0.088 Ohm/sq for Metal2 to Metal4 and 9 Ohm a cut for Via2 and Via3 (the Magic extraction file ihp-sg13g2-extract.tech, and the process specification, sections 2.13 and 2.14).
+
+| Cell | Q1 path | Q2 group, effective | dVbe error | Share of dVbe |
+|---|---|---|---|---|
+| npn_array_nx1 | 13.93 Ohm | 5.02 Ohm | +9.3 uV | 169 ppm |
+| npn_array_nx2 | 12.23 Ohm | 4.84 Ohm | +7.7 uV | 140 ppm |
+| npn_array_nx4 | 11.60 Ohm | 4.82 Ohm | +7.1 uV | 129 ppm |
+
+The resistances were worked out by hand from the drawn dimensions and by a short script outside the project that summed the same network from the GDS, and the two agree within 0.1% for npn_array_nx1. The Q2 figure weights each piece by the square of its share of the group current. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Via1 cuts inside the kit's cell are not counted and would add up to 1 uV of the same sign.
+
 The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and prints dvbe_ratio, Vbe of Q1 less Vbe of Q2 over VT ln 8 at the simulated temperature. The values below are from `signoff run signoff/primitives.toml` on the extracted layouts, against the limits 0.97 to 1.07.
 
-| Corner | npn_array_nx1 | npn_array_nx2 |
-|---|---|---|
-| tt | 1.0238 | 1.0235 |
-| ss_cold | 1.0127 | 1.0123 |
-| ff_hot | 1.0407 | 1.0407 |
+| Corner | npn_array_nx1 | npn_array_nx2 | npn_array_nx4 |
+|---|---|---|---|
+| tt | 1.0238 | 1.0235 | 1.0234 |
+| ss_cold | 1.0127 | 1.0123 | 1.0121 |
+| ff_hot | 1.0407 | 1.0407 | 1.0409 |
 
 ## The bandgap reference
 
