@@ -13,31 +13,35 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - Run
    * - Install (pip, Debian packages already present)
      - none set
-     - 7 s
+     - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (two array layouts and netlists)
+   * - ``make all`` (sizing, three array layouts and all netlists)
      - none set
-     - 2 s
+     - 8 s
      - same run
-   * - Unit tests (59 tests)
+   * - Unit tests (143 tests, among them 20 parallel builds and 5 builds in patched copies)
+     - none set
+     - 15 s
+     - same run
+   * - Own layout checks (``make checks``, three array layouts)
      - none set
      - 1 s
      - same run
-   * - npn_array bench, 3 corners, 2 cells
+   * - npn_array bench, 3 corners, 3 cells
      - under 2 s each
      - 0.9 s for all runs
      - ``signoff run signoff/primitives.toml``, spec check
-   * - DRC, both array cells
+   * - DRC, three array cells
      - under 3 minutes for bandgap_ref
-     - 7.7 s
-     - same run, drc check
-   * - LVS and extraction, both array cells
+     - 5 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, with the nx4 array and the guard-ring check
+   * - LVS and extraction, three array cells
      - under 3 minutes for bandgap_ref
-     - 1.2 s
+     - under 1 s
      - same run, lvs and pex checks
-   * - Faults (spacing_cut)
+   * - Faults (spacing_cut, guard_ring_open)
      - under 10 minutes in all
-     - 10.5 s
+     - 7 s
      - same run, faults check
    * - ``python3 -m avegap.sizing`` (17 ngspice runs)
      - none set
@@ -77,7 +81,7 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - the command on an 8-core machine
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 29 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, before the reference was added
+     - 56 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, with the nx4 array and the guard-ring check
 
 The reference's remaining benches (trimmed, trim, psrr, noise, model) and the bias bank's bench are added here when each is first written.

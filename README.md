@@ -22,6 +22,7 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | Python 3.11 with `klayout` | the layout library (`pip install -e ".[test]"` also installs pytest) |
 | ngspice | benches, the sizing and the bench tests |
 | xschem | netlists the reference schematic, with the kit's xschemrc |
+| git and patch | the tests that plant faults copy the project's files (git ls-files) and apply a patch from tests/faults to the copy |
 | Magic, Netgen and KLayout | called by `signoff` for extraction, LVS and DRC |
 
 `PDK_ROOT` must be set to the folder that holds ihp-sg13g2. A missing or garbled kit file stops the build with a message that names the file.
@@ -85,6 +86,8 @@ signoff extracts the npn13G2 wiring without resistance, so the bench gives the s
 | npn_array_nx4 | 11.60 Ohm | 4.82 Ohm | +7.1 uV | 129 ppm |
 
 The resistances were worked out by hand from the drawn dimensions and by a short script outside the project that summed the same network from the GDS, and the two agree within 0.1% for npn_array_nx1. The Q2 figure weights each piece by the square of its share of the group current. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Via1 cuts inside the kit's cell are not counted and would add up to 1 uV of the same sign.
+
+Note that `parasitics = "rc"` does not change this. With it set for npn_array_nx1, `signoff run signoff/primitives.toml --only pex,spec` extracted resistors on the VSS ring net only, the netlist that the bench ran held no wiring resistance, and dvbe_ratio read the same to the last printed digit.
 
 The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and prints dvbe_ratio, Vbe of Q1 less Vbe of Q2 over VT ln 8 at the simulated temperature. The values below are from `signoff run signoff/primitives.toml` on the extracted layouts, against the limits 0.97 to 1.07.
 
