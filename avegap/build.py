@@ -44,12 +44,11 @@ def check_parameters(case):
             raise ValueError(f"{case['primitive']} has no parameter {name}; it takes {', '.join(allowed)}")
 
     # The primitive's own range checks
-    kind(case["cell"], **parameters)
+    return kind(case["cell"], **parameters)
 
 
 def make(case, tech):
-    check_parameters(case)
-    primitive = primitives.registry()[case["primitive"]](case["cell"], **case.get("parameters", {}))
+    primitive = check_parameters(case)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = primitive.draw(layout, tech)

@@ -3,7 +3,6 @@
 import atexit
 import dataclasses
 import importlib
-import os
 import shutil
 import sys
 import tempfile
@@ -39,7 +38,6 @@ def load_pcells(tech):
         scratch_folder = tempfile.mkdtemp(prefix="avegap-pcells-", dir=tempfile.gettempdir())
         atexit.register(shutil.rmtree, scratch_folder, ignore_errors=True)
         tempfile.tempdir = scratch_folder
-        os.environ["TMPDIR"] = scratch_folder
 
     # The library module registers SG13_dev when it is imported. It calls
     # sys.exit when one of its modules fails, after printing the traceback.

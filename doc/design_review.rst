@@ -131,7 +131,7 @@ A probe of the signed-off npn13G2 array tried each case below on a copy of the p
      - avegap.build refuses both with a message that names the file and the parameter, and schematics/npn_array.py reads the case through the same code (tests in tests/test_build.py and tests/test_schematics.py).
    * - P7
      - npn_dvbe reads the same on the schematic and the extracted cells, because the npn13G2 wiring is extracted without resistance.
-     - README gives the emitter path resistance (13.93 Ohm for Q1 against 5.02 Ohm for the Q2 group in npn_array_nx1) and its dVbe error (+9.3 uV, 169 ppm), worked out by hand and by a script outside the project.
+     - README gives the emitter path resistance (13.93 Ohm for Q1 against 5.02 Ohm for the Q2 group in npn_array_nx1) and its dVbe error (+9.3 uV, 169 ppm), computed piece by piece from the drawn dimensions and by a script outside the project.
    * - P8
      - .ci/run printed signoff/pending twice.
      - .ci/run calls ``make test SHOW_PENDING=no`` and prints the list once at its end.

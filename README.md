@@ -85,7 +85,7 @@ signoff extracts the npn13G2 wiring without resistance, so the bench gives the s
 | npn_array_nx2 | 12.23 Ohm | 4.84 Ohm | +7.7 uV | 140 ppm |
 | npn_array_nx4 | 11.60 Ohm | 4.82 Ohm | +7.1 uV | 129 ppm |
 
-The resistances were worked out by hand from the drawn dimensions and by a short script outside the project that summed the same network from the GDS, and the two agree within 0.1% for npn_array_nx1. The Q2 figure weights each piece by the square of its share of the group current. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Via1 cuts inside the kit's cell are not counted and would add up to 1 uV of the same sign.
+The resistances were computed twice, piece by piece from the drawn dimensions and by a short script outside the project that summed the same network from the GDS, and the two agree within 0.1% for npn_array_nx1. The Q2 figure weights each piece by the square of its share of the group current. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Via1 cuts inside the kit's cell are not counted and would add up to 1 uV of the same sign.
 
 Note that `parasitics = "rc"` does not change this. With it set for npn_array_nx1, `signoff run signoff/primitives.toml --only pex,spec` extracted resistors on the VSS ring net only, the netlist that the bench ran held no wiring resistance, and dvbe_ratio read the same to the last printed digit.
 
