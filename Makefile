@@ -10,13 +10,14 @@ NPN_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(wildcard 
 SCHEMATICS := build/netlists/bandgap_ref.spice
 SOURCES := $(shell find avegap -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/bandgap_ref.toml
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC := schematics/xschemrc
+TRIM_VIEWS := $(foreach cell,trim_magnitude trim_ratio,$(foreach kind,sch sym,build/schematics/$(cell).$(kind)))
 NPN_GDS := $(filter build/gds/npn_array_%,$(GDS))
 SHOW_PENDING ?= yes
 
-.PHONY: all gds netlists sizing test unit checks signoff clean
+.PHONY: all gds netlists sizing trim test unit checks signoff clean
 
-all: sizing gds netlists
+all: sizing trim gds netlists
 
 gds: $(GDS)
 
@@ -24,10 +25,20 @@ netlists: $(NPN_NETLISTS) $(SCHEMATICS)
 
 sizing: build/sizing/bandgap_ref_sizing.toml
 
+trim: $(TRIM_VIEWS)
+
 # Core sizing from the kit's models; prints its table
 build/sizing/bandgap_ref_sizing.toml: avegap/sizing.py avegap/tech.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m avegap.sizing --out $@
+
+# Trim ladders and tap trees, typed out from the built sizing and held equal
+# to the committed ones by signoff's [[rebuilt]] entry
+$(TRIM_VIEWS) &: build/sizing/bandgap_ref_sizing.toml schematics/trim_ladders.py
+	$(PYTHON) schematics/trim_ladders.py $< --out build/schematics
+
+# The reference schematic reads the committed ladder symbols and schematics
+build/netlists/bandgap_ref.spice: $(wildcard schematics/trim_*.sch schematics/trim_*.sym) $(XSCHEMRC)
 
 # Schematic netlists from xschem in batch. xschem needs a .xschem folder in
 # HOME, which an empty CI home lacks.

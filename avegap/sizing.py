@@ -29,6 +29,9 @@ WIDTH_UM = 1.0
 MAGNITUDE_RANGE = 0.08
 MAGNITUDE_CODES = 32
 RATIO_CODES = 8
+RATIO_NOMINAL_CODE = 4
+CALIBRATION_LOW = 27.0
+CALIBRATION_HIGH = 85.0
 OPAMP_DEVICE_AREA = 250.0
 RUNNING_WINDOW = 0.20
 
@@ -199,12 +202,18 @@ def trim_ranges(npn_typ, npn_corners, area_sigma, pmos_mismatch):
     offset = math.sqrt(2) * pmos_mismatch / math.sqrt(OPAMP_DEVICE_AREA) / dvbe
     corner = max(abs(other["dvbe"] - dvbe) for other in npn_corners) / dvbe
     ratio = math.floor((3 * math.hypot(npn, offset) + corner) * 1000 + 0.5) / 1000
+
+    # The nominal design sits on a code, so a half step past the shorter side
+    # must still reach the range
+    step = ratio / (RATIO_CODES - 1 - RATIO_NOMINAL_CODE + 0.5)
     return {
         "npn_sigma": npn,
         "offset_sigma": offset,
         "corner_shift": corner,
         "ratio_range": ratio,
-        "ratio_step": 2 * ratio / (RATIO_CODES - 1),
+        "ratio_step": step,
+        "ratio_low": -RATIO_NOMINAL_CODE * step,
+        "ratio_high": (RATIO_CODES - 1 - RATIO_NOMINAL_CODE) * step,
         "magnitude_range": MAGNITUDE_RANGE,
         "magnitude_step": 2 * MAGNITUDE_RANGE / (MAGNITUDE_CODES - 1),
     }
@@ -344,25 +353,133 @@ class Core:
     r0l: float
     r2: float
 
-    def resistances(self, ratio_range, fraction):
+    def resistances(self, ratio_step, fraction):
         return {
             "r1a": ("rppd", R1A_EXCESS * self.ratio * self.r0l),
             "r1b": ("rppd", self.ratio * self.r0l),
-            "r0u": ("rppd", self.r0l / (1 - ratio_range) - self.r0l),
+            "r0u": ("rppd", self.r0l / (1 - RATIO_NOMINAL_CODE * ratio_step) - self.r0l),
             "r0l": ("rppd", self.r0l),
             "r2u": ("rppd", MAGNITUDE_RANGE * self.r2),
             "r2l": ("rppd", (1 - fraction) * self.r2),
             "r2h": ("rhigh", fraction * self.r2),
         }
 
-    def lengths(self, ratio_range, fraction, fits, digits=None):
-        lengths = {}
-        for name, (kind, ohms) in self.resistances(ratio_range, fraction).items():
-            length = (ohms - fits[kind]["end"]) / fits[kind]["per_um"]
-            if length <= 0:
-                raise ValueError(f"{name} of {ohms:.0f} ohm is shorter than the {kind} end resistance")
-            lengths[name] = round(length, digits) if digits is not None else length
-        return lengths
+    def lengths(self, ratio_step, fraction, fits, digits=None):
+        return {name: drawn_length(name, kind, ohms, fits, digits)
+                for name, (kind, ohms) in self.resistances(ratio_step, fraction).items()}
+
+    def ratio_ladder(self, ratio_step):
+        """Resistance below each sensed tap of R0, code 0 at the top."""
+        return [self.r0l / (1 + (code - RATIO_NOMINAL_CODE) * ratio_step) for code in range(RATIO_CODES)]
+
+    def magnitude_ladder(self):
+        """Resistance below each tap of R2, rhigh part included, code 0 at the bottom."""
+        step = 2 * MAGNITUDE_RANGE / (MAGNITUDE_CODES - 1)
+        return [self.r2 * (1 - MAGNITUDE_RANGE + code * step) for code in range(MAGNITUDE_CODES)]
+
+    def ladders(self, ratio_step, fraction, fits, digits=None):
+        """Drawn lengths of the two trim ladders, segments listed from the top."""
+        ratio = self.ratio_ladder(ratio_step)
+        magnitude = self.magnitude_ladder()
+        return {
+            "ratio": {
+                "segments": [drawn_length("r0 segment", "rppd", upper - lower, fits, digits)
+                             for upper, lower in zip(ratio, ratio[1:])],
+                "bottom": drawn_length("r0 bottom", "rppd", ratio[-1], fits, digits),
+            },
+            "magnitude": {
+                "segment": drawn_length("r2 segment", "rppd", magnitude[1] - magnitude[0], fits, digits),
+                "bottom": drawn_length("r2 bottom", "rppd", magnitude[0] - fraction * self.r2, fits, digits),
+                "rhigh": drawn_length("r2 rhigh", "rhigh", fraction * self.r2, fits, digits),
+            },
+        }
+
+
+def drawn_length(name, kind, ohms, fits, digits=None):
+    length = (ohms - fits[kind]["end"]) / fits[kind]["per_um"]
+    if length <= 0:
+        raise ValueError(f"{name} of {ohms:.0f} ohm is shorter than the {kind} end resistance")
+    return round(length, digits) if digits is not None else length
+
+
+# Calibration targets
+
+def curve_fit(temperatures, values):
+    """Fit V/V(27) - 1 = a1 t + a2 t^2 + a3 t^3 with t = T - 27, by least squares."""
+    reference = next((value for temperature, value in zip(temperatures, values)
+                      if abs(temperature - ROOM) < 1e-6), None)
+    if reference is None or len(values) < 4:
+        raise ValueError("a curve fit needs the 27 C point and at least three more")
+    rows = [[(temperature - ROOM) ** power for power in (1, 2, 3)] for temperature in temperatures]
+    targets = [value / reference - 1 for value in values]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(3)]
+    return solve3(normal, right)
+
+
+def solve3(matrix, right):
+    """Gaussian elimination with partial pivoting for a 3 x 3 system."""
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda index: abs(rows[index][column]))
+        if rows[pivot][column] == 0:
+            raise ValueError("the curve fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, 3):
+            factor = rows[index][column] / rows[column][column]
+            rows[index] = [value - factor * lead for value, lead in zip(rows[index], rows[column])]
+    solution = [0.0] * 3
+    for index in (2, 1, 0):
+        known = sum(rows[index][column] * solution[column] for column in range(index + 1, 3))
+        solution[index] = (rows[index][3] - known) / rows[index][index]
+    return solution
+
+
+def curve_box(slope, a2, a3):
+    """Box TC in ppm/C and box middle over V(27) of the curve with this slope, -40 C to 125 C."""
+    values = [1 + slope * t + a2 * t * t + a3 * t ** 3
+              for t in (temperature - ROOM for temperature in range(int(COLD), int(HOT) + 1))]
+    return box_tc(values), (max(values) + min(values)) / 2
+
+
+def flattest_slope(a2, a3, span=1e-3):
+    """The linear coefficient that gives the smallest box for this curvature."""
+    low, high = -span, span
+    for _ in range(200):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        if curve_box(left, a2, a3)[0] <= curve_box(right, a2, a3)[0]:
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
+def tap_slopes(ladder, fits, coefficients):
+    """First-order TC of R2 below each magnitude tap, less that below the middle tap.
+
+    The rhigh part is fixed below tap 0, so its share and the TC of the
+    resistance below the tap change from tap to tap.
+    """
+    def ohms(kind, length):
+        return fits[kind]["end"] + fits[kind]["per_um"] * length
+
+    rhigh = ohms("rhigh", ladder["rhigh"])
+    slopes = []
+    for code in range(MAGNITUDE_CODES):
+        rppd = ohms("rppd", ladder["bottom"]) + code * ohms("rppd", ladder["segment"])
+        slopes.append((rppd * coefficients["rppd"][0] + rhigh * coefficients["rhigh"][0]) / (rppd + rhigh))
+    middle = slopes[MAGNITUDE_CODES // 2]
+    return [slope - middle for slope in slopes]
+
+
+def calibration_targets(temperatures, values):
+    """The reading V(85)/V(27) - 1 of the flattest box, and the curvature behind it."""
+    _, a2, a3 = curve_fit(temperatures, values)
+    slope = flattest_slope(a2, a3)
+    t = CALIBRATION_HIGH - CALIBRATION_LOW
+    box, middle = curve_box(slope, a2, a3)
+    return {"a2": a2, "a3": a3, "slope": slope, "ratio_target": slope * t + a2 * t * t + a3 * t ** 3,
+            "box_tc": box, "middle": middle}
 
 
 def core_copy(index, lengths, npn):
@@ -446,17 +563,17 @@ def sweep_core(spice, name, designs, npn):
     return results
 
 
-def settle(spice, name, cores, npn, ratio_range, fraction, fits):
+def settle(spice, name, cores, npn, ratio_step, fraction, fits):
     """Scale each core to the design current, sweep it, then scale R2 to a 0.800 V box middle."""
     # Scale the current as 1/R from operating points alone, because R2 takes no
     # part in the loop and VREF scales exactly with it
     for step in range(1, SETTLE_STEPS):
-        designs = [core.lengths(ratio_range, fraction, fits) for core in cores]
+        designs = [core.lengths(ratio_step, fraction, fits) for core in cores]
         currents = core_currents(spice, f"{name}_op{step}", designs, npn)
         for core, current in zip(cores, currents):
             core.r0l *= current / DESIGN_CURRENT
 
-    designs = [core.lengths(ratio_range, fraction, fits) for core in cores]
+    designs = [core.lengths(ratio_step, fraction, fits) for core in cores]
     results = sweep_core(spice, f"{name}_sweep", designs, npn)
     for core, result in zip(cores, results):
         core.r0l *= result.current / DESIGN_CURRENT
@@ -464,14 +581,14 @@ def settle(spice, name, cores, npn, ratio_range, fraction, fits):
     return results
 
 
-def search(spice, npn, ratio_range, fraction, fits, bounds):
+def search(spice, npn, ratio_step, fraction, fits, bounds):
     """Narrow a grid of R1b/R0L ratios onto the flattest VREF box at tt."""
     low, high = bounds
     for round_number in range(1, SEARCH_ROUNDS + 1):
         ratios = [low + (high - low) * index / (SEARCH_POINTS - 1) for index in range(SEARCH_POINTS)]
         cores = [Core(ratio, (npn["vbe"] / ratio + npn["dvbe"]) / DESIGN_CURRENT, VREF_TARGET / DESIGN_CURRENT)
                  for ratio in ratios]
-        results = settle(spice, f"search{round_number}", cores, npn, ratio_range, fraction, fits)
+        results = settle(spice, f"search{round_number}", cores, npn, ratio_step, fraction, fits)
         best = min(range(SEARCH_POINTS), key=lambda index: results[index].box_tc)
         print(f"search round {round_number}: R1b/R0L {ratios[0]:.3f} to {ratios[-1]:.3f}, flattest at "
               f"{ratios[best]:.3f} with {results[best].box_tc:.1f} ppm/C", flush=True)
@@ -510,10 +627,10 @@ def size(models):
         for attempt in (1, 2):
             npn, trim = pair_at(current)
             estimate = first_order_ratio(npn, tc1)
-            core = search(spice, npn, trim["ratio_range"], fraction, fits, (estimate / 2, estimate * 1.5))
+            core = search(spice, npn, trim["ratio_step"], fraction, fits, (estimate / 2, estimate * 1.5))
 
             # Rerun the drawn lengths
-            lengths = core.lengths(trim["ratio_range"], fraction, fits, digits=2)
+            lengths = core.lengths(trim["ratio_step"], fraction, fits, digits=2)
             result = sweep_core(spice, f"design{attempt}", [lengths], npn)[0]
             current = result.q1_current
             print(f"drawn lengths: {result.current * 1e6:.4f} uA, Q1 at {current * 1e6:.3f} uA, "
@@ -528,11 +645,15 @@ def size(models):
         raise SimulationError(f"ngspice run design{attempt} settled at {result.current * 1e6:.4f} uA and "
                               f"{result.vref_middle:.4f} V, not at the design point")
     npn, trim = pair_at(result.q1_current)
-    kinds = {name: kind for name, (kind, _) in core.resistances(trim["ratio_range"], fraction).items()}
+    kinds = {name: kind for name, (kind, _) in core.resistances(trim["ratio_step"], fraction).items()}
+    ladders = core.ladders(trim["ratio_step"], fraction, fits, digits=2)
+    targets = calibration_targets(result.temperatures, result.vref)
+    targets["tap_slopes"] = tap_slopes(ladders["magnitude"], fits, coefficients)
     return {
         "coefficients": coefficients, "area_sigma": area_sigma, "pmos_mismatch": pmos_mismatch,
         "fraction": fraction, "fits": fits, "npn": npn, "first_order": first_order_ratio(npn, tc1),
         "trim": trim, "ratio": core.ratio, "lengths": lengths, "kinds": kinds, "result": result, "runs": runs,
+        "ladders": ladders, "targets": targets,
     }
 
 
@@ -545,8 +666,14 @@ NOTES = {
 }
 
 
+def length_rows(label, kind, length, fits):
+    ohms = fits[kind]["end"] + fits[kind]["per_um"] * length
+    return [(f"{label} ({kind}, w = 1 um)", f"{ohms / 1e3:.3f}", "kohm", ""), (f"{label}, length", f"{length:.2f}", "um", "")]
+
+
 def report(figures):
     npn, trim, result, fits = figures["npn"], figures["trim"], figures["result"], figures["fits"]
+    targets = figures["targets"]
     (rppd_tc1, rppd_tc2), (rhigh_tc1, rhigh_tc2) = figures["coefficients"]["rppd"], figures["coefficients"]["rhigh"]
     rows = [
         ("VT ln 8 at 300.15 K", f"{vt_ln8() * 1e3:.2f}", "mV", ""),
@@ -576,14 +703,27 @@ def report(figures):
         ("npn corner shift of dVbe", f"{trim['corner_shift'] * 100:.2f}", "%", ""),
         ("ratio trim range", f"+-{trim['ratio_range'] * 100:.1f}", "%", ""),
         ("ratio trim step, 8 codes", f"{trim['ratio_step'] * 100:.3f}", "%", ""),
+        (f"ratio codes, nominal on code {RATIO_NOMINAL_CODE}",
+         f"{trim['ratio_low'] * 100:+.1f} to {trim['ratio_high'] * 100:+.1f}", "%", ""),
         ("magnitude trim range", f"+-{trim['magnitude_range'] * 100:.1f}", "%", ""),
         ("magnitude trim step, 32 codes", f"{trim['magnitude_step'] * 100:.3f}", "%", ""),
+        ("V(85)/V(27) - 1 of the flattest box", f"{targets['ratio_target'] * 1e6:+.1f}", "ppm", ""),
+        ("curvature a2 of V/V(27)", f"{targets['a2'] * 1e6:+.5f}", "ppm/C2", ""),
+        ("curvature a3 of V/V(27)", f"{targets['a3'] * 1e6:+.7f}", "ppm/C3", ""),
+        ("box of the flattest slope", f"{targets['box_tc']:.2f}", "ppm/C", ""),
+        ("box middle over V(27), flattest slope", f"{(targets['middle'] - 1) * 1e6:+.1f}", "ppm", ""),
+        ("TC of R2 below tap 0, 31 against tap 16",
+         f"{targets['tap_slopes'][0] * 1e6:+.2f}, {targets['tap_slopes'][-1] * 1e6:+.2f}", "ppm/C", ""),
     ]
-    for name, length in figures["lengths"].items():
-        kind = figures["kinds"][name]
-        ohms = fits[kind]["end"] + fits[kind]["per_um"] * length
-        rows.append((f"{name.upper()} ({kind}, w = 1 um)", f"{ohms / 1e3:.3f}", "kohm", ""))
-        rows.append((f"{name.upper()} length", f"{length:.2f}", "um", ""))
+    for name in ("r1a", "r1b"):
+        rows += length_rows(name.upper(), figures["kinds"][name], figures["lengths"][name], fits)
+    ratio, magnitude = figures["ladders"]["ratio"], figures["ladders"]["magnitude"]
+    for code, length in enumerate(ratio["segments"]):
+        rows += length_rows(f"R0 segment, tap {code} to {code + 1}", "rppd", length, fits)
+    rows += length_rows(f"R0 below tap {RATIO_CODES - 1}", "rppd", ratio["bottom"], fits)
+    rows += length_rows("R2 segment, each of 31", "rppd", magnitude["segment"], fits)
+    rows += length_rows("R2 rppd below tap 0", "rppd", magnitude["bottom"], fits)
+    rows += length_rows("R2 rhigh below tap 0", "rhigh", magnitude["rhigh"], fits)
 
     widths = [max(len(row[column]) for row in rows) for column in range(3)]
     widths[0] = max(widths[0], len("Figure"))
@@ -598,7 +738,18 @@ def toml_text(figures):
     trim, result = figures["trim"], figures["result"]
     lines = ["# Generated by `python3 -m avegap.sizing`. Do not edit by hand, run it again instead.", "",
              "# Lengths in um at w = 1 um", "[resistors]"]
-    lines += [f"{name} = {length:.2f}" for name, length in figures["lengths"].items()]
+    lines += [f"{name} = {figures['lengths'][name]:.2f}" for name in ("r1a", "r1b")]
+    ratio, magnitude, targets = figures["ladders"]["ratio"], figures["ladders"]["magnitude"], figures["targets"]
+    lines += ["", "# Sensed taps of R0, code 0 at the top, segments from the top",
+              "[ratio_ladder]",
+              f"nominal_code = {RATIO_NOMINAL_CODE}",
+              "segments = [" + ", ".join(f"{length:.2f}" for length in ratio["segments"]) + "]",
+              f"bottom = {ratio['bottom']:.2f}",
+              "", "# Taps of R2, code 0 at the bottom, above an rppd part and an rhigh part",
+              "[magnitude_ladder]",
+              f"segment = {magnitude['segment']:.2f}",
+              f"bottom = {magnitude['bottom']:.2f}",
+              f"rhigh = {magnitude['rhigh']:.2f}"]
     lines += ["", "[design]",
               f"branch_current_ua = {result.current * 1e6:.3f}",
               f"rhigh_fraction = {figures['fraction']:.4f}",
@@ -608,7 +759,14 @@ def toml_text(figures):
               f"ratio_range_pct = {trim['ratio_range'] * 100:.1f}",
               f"ratio_step_pct = {trim['ratio_step'] * 100:.3f}",
               f"magnitude_range_pct = {trim['magnitude_range'] * 100:.1f}",
-              f"magnitude_step_pct = {trim['magnitude_step'] * 100:.3f}"]
+              f"magnitude_step_pct = {trim['magnitude_step'] * 100:.3f}",
+              "", "# VREF/V(27) - 1 = slope t + a2 t^2 + a3 t^3 with t = T - 27 C, in ppm",
+              "[calibration]",
+              f"ratio_target_ppm = {targets['ratio_target'] * 1e6:.1f}",
+              f"a2_ppm = {targets['a2'] * 1e6:.6f}",
+              f"a3_ppm = {targets['a3'] * 1e6:.8f}",
+              "# TC of R2 below each magnitude tap, less that below tap 16, in ppm/C",
+              "tap_slopes_ppm = [" + ", ".join(f"{slope * 1e6:.4f}" for slope in targets["tap_slopes"]) + "]"]
     return "\n".join(lines) + "\n"
 
 

@@ -8,6 +8,16 @@ Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
 Vgnd vrefgnd 0 0
 Vload iztc 0 1
 
+* Tight tolerances as in the calibration session, because the default reltol
+* leaves VREF up to about 200 uV from its converged value
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* Start each analysis near the running state, as the calibration session does,
+* so that no sweep begins in the zero-current state
+.nodeset v(xdut.pgate)={supply-1.07} v(xdut.pcas)={supply-1.47} v(xdut.pbias)={supply-1.07}
+.nodeset v(xdut.nbias)=0.9 v(xdut.a)=0.66 v(xdut.b)=0.67 v(xdut.tap)=0.66 v(xdut.qb)=0.60
+.nodeset v(xdut.x)=0.72 v(xdut.d1)=0.72 v(xdut.tail)=1.37
+
 .control
 set temp = 27
 op
@@ -38,16 +48,17 @@ echo "tc_ppm = $&tc"
 let itc = (imax - imin) / ((imax + imin) / 2) / 165 * 1e6
 echo "iztc_tc_ppm = $&itc"
 
-* Line regulation at 27 C
+* Line regulation at 27 C, outwards from 3.3 V. A figure passed through a
+* string variable keeps six digits, so the extremes are kept in uV from V(27).
 set temp = 27
 dc vdd 3.3 3.6 0.05
-let up_max = vecmax(v(vref))
-let up_min = vecmin(v(vref))
+let up_max = (vecmax(v(vref)) - $v27) * 1e6
+let up_min = (vecmin(v(vref)) - $v27) * 1e6
 set up = ( $&up_max $&up_min )
 dc vdd 3.3 3.0 -0.05
-let lmax = max($up[1], vecmax(v(vref)))
-let lmin = min($up[2], vecmin(v(vref)))
-let line = (lmax - lmin) / 0.6 * 1000
+let lmax = max($up[1], (vecmax(v(vref)) - $v27) * 1e6)
+let lmin = min($up[2], (vecmin(v(vref)) - $v27) * 1e6)
+let line = (lmax - lmin) / 0.6 / 1000
 echo "line_mv_per_v = $&line"
 .endc
 .end

@@ -125,12 +125,7 @@ N 440 -180 440 -110 {lab=VSS}
 N 520 -150 520 -110 {lab=VSS}
 N 720 -330 720 -460 {lab=b}
 N 720 -270 720 -110 {lab=VSS}
-N 720 -460 900 -460 {lab=b}
-N 900 -430 900 -460 {lab=b}
-N 900 -370 900 -350 {lab=tap}
-N 900 -350 900 -330 {lab=tap}
-N 900 -270 900 -260 {lab=qb}
-N 900 -260 1720 -260 {lab=qb}
+N 960 -260 1720 -260 {lab=qb}
 N 980 -180 980 -260 {lab=qb}
 N 1020 -210 1020 -260 {lab=qb}
 N 1020 -150 1020 -110 {lab=VSS}
@@ -172,14 +167,6 @@ N 1720 -150 1720 -110 {lab=VSS}
 N 1720 -180 1740 -180 {lab=VSS}
 N 1740 -180 1740 -110 {lab=VSS}
 N 360 -110 1740 -110 {lab=VSS}
-N 1900 -450 1900 -480 {lab=r2top}
-N 1900 -390 1900 -370 {lab=VREF}
-N 1900 -370 1900 -350 {lab=VREF}
-N 1900 -370 1860 -370 {lab=VREF}
-N 1900 -290 1900 -270 {lab=r2h}
-N 1900 -270 1900 -250 {lab=r2h}
-N 1900 -270 1860 -270 {lab=r2h}
-N 1900 -190 1900 -160 {lab=VREFGND}
 N 1520 -850 1520 -880 {lab=tail}
 N 1720 -850 1720 -880 {lab=tail}
 N 1520 -880 1620 -880 {lab=tail}
@@ -451,7 +438,7 @@ Nx="1 selft=0"
 }
 C {sg13g2_pr/rppd.sym} 520 -180 0 0 {name=R1A
 w=1e-6
-l=1783.18e-6
+l=1782.90e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -461,7 +448,7 @@ m=1
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l27 sig_type=std_logic lab=a}
 C {sg13g2_pr/rppd.sym} 720 -300 0 0 {name=R1B
 w=1e-6
-l=1731.24e-6
+l=1730.96e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -469,25 +456,6 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 720 -460 0 0 {name=l28 sig_type=std_logic lab=b}
-C {sg13g2_pr/rppd.sym} 900 -400 0 0 {name=R0U
-w=1e-6
-l=39.9e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 900 -350 0 0 {name=l29 sig_type=std_logic lab=tap}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R0L
-w=1e-6
-l=225.59e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
 C {devices/lab_wire.sym} 960 -260 0 0 {name=l30 sig_type=std_logic lab=qb}
 C {sg13g2_pr/npn13G2.sym} 1000 -180 0 0 {name=Q2A
 model=npn13G2
@@ -530,37 +498,6 @@ spiceprefix=X
 Nx="1 selft=0"
 }
 C {devices/lab_pin.sym} 360 -110 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1900 -420 0 0 {name=R2U
-w=1e-6
-l=99.39e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {sg13g2_pr/rppd.sym} 1900 -320 0 0 {name=R2L
-w=1e-6
-l=1159.75e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {sg13g2_pr/rhigh.sym} 1900 -220 0 0 {name=R2H
-w=1e-6
-l=14.79e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {devices/lab_pin.sym} 1900 -480 0 0 {name=l32 sig_type=std_logic lab=r2top}
-C {devices/lab_pin.sym} 1860 -370 0 0 {name=l33 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1860 -270 0 0 {name=l34 sig_type=std_logic lab=r2h}
-C {devices/lab_pin.sym} 1900 -160 0 0 {name=l35 sig_type=std_logic lab=VREFGND}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -820 0 0 {name=M1
 l=5u
 w=50u
@@ -727,3 +664,23 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3510 -680 0 0 {name=l60 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 3580 -620 0 0 {name=l61 sig_type=std_logic lab=x}
+C {trim_ratio.sym} 1100 -440 0 0 {name=XRAT}
+C {devices/lab_pin.sym} 1020 -440 0 0 {name=lXRAT0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 -420 0 0 {name=lXRAT1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 -400 0 0 {name=lXRAT2 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1020 -380 0 0 {name=lXRAT3 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 1020 -360 0 0 {name=lXRAT4 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1180 -440 0 1 {name=lXRATd0 sig_type=std_logic lab=TRIM_RATIO[2]}
+C {devices/lab_pin.sym} 1180 -420 0 1 {name=lXRATd1 sig_type=std_logic lab=TRIM_RATIO[1]}
+C {devices/lab_pin.sym} 1180 -400 0 1 {name=lXRATd2 sig_type=std_logic lab=TRIM_RATIO[0]}
+C {trim_magnitude.sym} 2000 -400 0 0 {name=XMAG}
+C {devices/lab_pin.sym} 1920 -400 0 0 {name=lXMAG0 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 -380 0 0 {name=lXMAG1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 -360 0 0 {name=lXMAG2 sig_type=std_logic lab=r2top}
+C {devices/lab_pin.sym} 1920 -340 0 0 {name=lXMAG3 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1920 -320 0 0 {name=lXMAG4 sig_type=std_logic lab=VREFGND}
+C {devices/lab_pin.sym} 2080 -400 0 1 {name=lXMAGd0 sig_type=std_logic lab=TRIM_MAG[4]}
+C {devices/lab_pin.sym} 2080 -380 0 1 {name=lXMAGd1 sig_type=std_logic lab=TRIM_MAG[3]}
+C {devices/lab_pin.sym} 2080 -360 0 1 {name=lXMAGd2 sig_type=std_logic lab=TRIM_MAG[2]}
+C {devices/lab_pin.sym} 2080 -340 0 1 {name=lXMAGd3 sig_type=std_logic lab=TRIM_MAG[1]}
+C {devices/lab_pin.sym} 2080 -320 0 1 {name=lXMAGd4 sig_type=std_logic lab=TRIM_MAG[0]}

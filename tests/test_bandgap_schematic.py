@@ -37,7 +37,7 @@ def netlist(tmp_path):
         pytest.fail("xschem is not installed")
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
-    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/xschem/xschemrc"
+    rcfile = Path("schematics/xschemrc").resolve()
     subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
                     "set top_is_subckt 1; set undo_type memory", "-o", str(tmp_path), str(SCHEMATIC)],
                    check=True, capture_output=True, timeout=120, env={**os.environ, "HOME": str(home)})

@@ -1,0 +1,188 @@
+# Calibration routine on hand-made readings
+
+import pytest
+
+from avegap import calibrate
+from avegap.calibrate import ReadingError, Targets
+
+# V(85)/V(27) - 1 of the flattest box, with no curvature. Powers of two keep
+# the equal distances exact in floating point.
+FLAT = Targets(ratio_target=0.0, a2=0.0, a3=0.0, nominal_ratio=4)
+STEP = 2 ** -8
+
+
+def ratio_readings(drifts, v27=0.8):
+    """Readings whose V(85)/V(27) - 1 is each given drift."""
+    return {code: (v27, v27 * (1 + drift)) for code, drift in drifts.items()}
+
+
+def linear_drifts(offset):
+    """Eight codes a step apart, code 4 at the given offset from the target."""
+    return {code: (code - 4) * STEP + offset for code in range(8)}
+
+
+def test_ratio_pick_follows_the_target():
+    for offset, expected in ((0.0, 4), (0.4 * STEP, 4), (0.6 * STEP, 3), (-0.6 * STEP, 5), (1.4 * STEP, 3)):
+        code = calibrate.pick_ratio(ratio_readings(linear_drifts(offset)), FLAT)
+        print(f"code 4 at {offset / STEP:+.1f} steps from the target: picked {code}, expected {expected}")
+        assert code == expected
+
+
+def test_ratio_pick_near_each_end():
+    # The target just inside and just past each end code: the end code, with a note
+    for offset, end in ((3.9 * STEP, 0), (4.1 * STEP, 0), (-2.9 * STEP, 7), (-3.1 * STEP, 7)):
+        readings = ratio_readings(linear_drifts(offset))
+        code = calibrate.pick_ratio(readings, FLAT)
+        notes = calibrate.warnings_for(readings, [0.8] * 32, code, 16)
+        print(f"code 4 at {offset / STEP:+.1f} steps from the target: code {code}, notes {notes}")
+        assert code == end
+        assert notes == [f"ratio code {end} is at an end of its range"]
+
+    # One step in from each end, no note
+    for offset, code in ((2.9 * STEP, 1), (-1.9 * STEP, 6)):
+        readings = ratio_readings(linear_drifts(offset))
+        assert calibrate.pick_ratio(readings, FLAT) == code
+        assert calibrate.warnings_for(readings, [0.8] * 32, code, 16) == []
+
+
+def test_equal_distances_pick_the_same_code_in_both_orders():
+    drifts = {code: 0.5 for code in range(8)}
+    drifts[2], drifts[5] = STEP, -STEP
+    forward = ratio_readings(drifts, v27=0.5)
+    backward = dict(reversed(list(forward.items())))
+    picks = [calibrate.pick_ratio(readings, FLAT) for readings in (forward, backward)]
+    print(f"codes 2 and 5 at equal distance: picked {picks}, the one nearer the nominal code")
+    assert picks == [5, 5]
+
+    # Equal distance and equally far from the nominal code: the lower code
+    drifts[2], drifts[5] = 0.5, 0.5
+    drifts[3], drifts[5] = STEP, -STEP
+    forward = ratio_readings(drifts, v27=0.5)
+    backward = dict(reversed(list(forward.items())))
+    picks = [calibrate.pick_ratio(readings, FLAT) for readings in (forward, backward)]
+    print(f"codes 3 and 5 at equal distance: picked {picks}")
+    assert picks == [3, 3]
+
+
+def test_magnitude_pick():
+    taps = [0.736 + 0.004125 * code for code in range(32)]
+    for middle, expected in ((1.0, 16), (1.0 + 0.004125 / 0.8, 15), (0.8 / 0.736, 0), (0.8 / taps[31], 31)):
+        code = calibrate.pick_magnitude(taps, middle)
+        print(f"box middle {middle:.6f} of V(27): code {code}, expected {expected}")
+        assert code == expected
+
+    # Two taps at equal distance from 0.800 V, in both orders of the list
+    taps = [0.5] * 32
+    taps[10], taps[20] = 0.8 - STEP, 0.8 + STEP
+    assert calibrate.pick_magnitude(taps, 1.0) == 20
+    taps[10], taps[20] = 0.8 + STEP, 0.8 - STEP
+    assert calibrate.pick_magnitude(taps, 1.0) == 20
+    taps[12], taps[20] = 0.8 - STEP, 0.5
+    assert calibrate.pick_magnitude(taps, 1.0) == 12
+
+
+def test_readings_window_edges():
+    # 0.8 V +-20 % for V(27), and 5 % between V(85) and V(27)
+    inside = {code: (0.8, 0.8) for code in range(8)}
+    inside[1] = (0.6401, 0.6401)
+    inside[2] = (0.9599, 0.9599)
+    inside[3] = (0.8, 0.8 * 1.0499)
+    assert calibrate.warnings_for(inside, [0.8] * 32, 4, 16) == []
+
+    past = dict(inside)
+    past[1] = (0.6399, 0.6399)
+    past[2] = (0.9601, 0.9601)
+    past[3] = (0.8, 0.8 * 1.0501)
+    taps = [0.8] * 32
+    taps[5] = 0.6399
+    notes = calibrate.warnings_for(past, taps, 4, 31)
+    print("\n".join(notes))
+    assert len(notes) == 5
+    assert any(note.startswith("ratio code 1: V(27) = 0.63990 V") for note in notes)
+    assert any(note.startswith("ratio code 2: V(27) = 0.96010 V") for note in notes)
+    assert any(note.startswith("ratio code 3: V(85)") for note in notes)
+    assert any(note.startswith("tap 5: 0.63990 V") for note in notes)
+    assert "magnitude code 31 is at an end of its range" in notes
+
+
+def test_missing_or_garbled_readings_fail():
+    readings = ratio_readings(linear_drifts(0.0))
+    del readings[6]
+    with pytest.raises(ReadingError, match="ratio code 6") as error:
+        calibrate.pick_ratio(readings, FLAT)
+    print(error.value)
+
+    readings = ratio_readings(linear_drifts(0.0))
+    readings[2] = (0.8, float("nan"))
+    with pytest.raises(ReadingError, match="ratio 2 at 85 C") as error:
+        calibrate.pick_ratio(readings, FLAT)
+    print(error.value)
+
+    with pytest.raises(ReadingError, match="31 tap readings") as error:
+        calibrate.pick_magnitude([0.8] * 31, 1.0)
+    print(error.value)
+    with pytest.raises(ReadingError, match="tap 7") as error:
+        calibrate.pick_magnitude([0.8] * 7 + ["0.8"] + [0.8] * 24, 1.0)
+    print(error.value)
+
+
+def test_garbled_table_fails(tmp_path):
+    good = " temp-sweep      v(vref)\n 2.7e+01  8.0e-01\n 8.5e+01  8.1e-01\n"
+    path = tmp_path / "ratio0.txt"
+    path.write_text(good)
+    assert calibrate.read_table(path, ["v(vref)"])["v(vref)"] == [0.8, 0.81]
+
+    cases = {
+        "garbled": (good.replace("8.1e-01", "8.1e-0x"), r"line 3: '8.1e-0x' is not a number"),
+        "short": (good.replace(" 8.1e-01", ""), "line 3: 1 values under 2 names"),
+        "column": (good.replace("v(vref)", "v(out)"), r"no column v\(vref\)"),
+        "empty": (" temp-sweep      v(vref)\n", "no rows"),
+        "nan": (good.replace("8.1e-01", "nan"), "not a finite number"),
+    }
+    for name, (text, message) in cases.items():
+        path.write_text(text)
+        with pytest.raises(ReadingError, match=message) as error:
+            calibrate.read_table(path, ["v(vref)"])
+        print(f"{name}: {error.value}")
+        assert str(path) in str(error.value)
+
+    with pytest.raises(ReadingError, match="no readable table"):
+        calibrate.read_table(tmp_path / "missing.txt", ["v(vref)"])
+
+
+def test_sizing_targets(tmp_path):
+    targets = Targets.read()
+    print(targets)
+    assert -1e-3 < targets.ratio_target < 1e-3
+    assert targets.nominal_ratio == 4
+
+    # The flattest slope puts V(85)/V(27) - 1 on the target
+    span = calibrate.HIGH - calibrate.LOW
+    slope = calibrate.sizing.flattest_slope(targets.a2, targets.a3)
+    v85 = 1 + slope * span + targets.a2 * span ** 2 + targets.a3 * span ** 3
+    assert v85 - 1 == pytest.approx(targets.ratio_target, abs=2e-7)
+    assert targets.slope(1.0, v85) == pytest.approx(slope, rel=1e-6)
+
+    broken = tmp_path / "sizing.toml"
+    broken.write_text("[calibration]\nratio_target_ppm = -188.9\n")
+    with pytest.raises(ReadingError, match="a2_ppm") as error:
+        Targets.read(broken)
+    print(error.value)
+    slopes = "tap_slopes_ppm = [" + ", ".join(["0.5"] * 32) + "]\n"
+    good = "[calibration]\nratio_target_ppm = -1\na2_ppm = 0\na3_ppm = 0\n" + slopes + "[ratio_ladder]\nnominal_code = 4\n"
+    broken.write_text(good)
+    assert Targets.read(broken).tilt(3, 9) == 0
+    for edit, message in ((("= -1", '= "x"'), "not numbers in range"), (("nominal_code = 4", "nominal_code = 8"), "in range"),
+                          ((", 0.5]", "]"), "32 numbers"), (("0.5, ", "0.5x, ", 1), "sizing.toml: Unclosed array")):
+        broken.write_text(good.replace(*edit))
+        with pytest.raises(ReadingError, match=message) as error:
+            Targets.read(broken)
+        print(error.value)
+
+
+def test_code_arguments_are_checked(capsys):
+    with pytest.raises(SystemExit):
+        calibrate.main(["--header", "h", "--netlist", "n", "--codes", "32", "4"])
+    assert "outside" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        calibrate.main(["--header", "h", "--netlist", "n", "--codes", "16", "x"])

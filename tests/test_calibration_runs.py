@@ -1,0 +1,159 @@
+# Calibration sessions on the schematic netlist
+
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from avegap import calibrate
+from spice_header import header, netlist
+
+# Samples of signoff's mismatch seeds. Seed 6 calibrates to ratio code 7, an end code.
+BRUTE_FORCE_SEEDS = [1, 2, 3, 6]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+@pytest.fixture(autouse=True)
+def own_start_file(monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+
+
+def vref_at(session, magnitude, ratio):
+    session.set_codes(magnitude, ratio)
+    return session.table("op", ["v(vref)"], f"vref_m{magnitude}_r{ratio}")["v(vref)"][0]
+
+
+def test_reset_keeps_the_sample(tmp_path):
+    readings = {}
+    for seed in (7, 8):
+        with calibrate.Session(tmp_path / f"seed{seed}", header(tmp_path, seed), netlist()) as session:
+            first = vref_at(session, 16, 4)
+            vref_at(session, 20, 2)
+            second = vref_at(session, 16, 4)
+        readings[seed] = (first, second)
+        print(f"seed {seed}: {first:.9f} V, after two resets {second:.9f} V")
+    assert readings[7][0] == readings[7][1]
+    assert readings[8][0] == readings[8][1]
+    assert abs(readings[7][0] - readings[8][0]) > 1e-5
+
+
+def fixed_code_figures(tmp_path):
+    """The fixed_code deck run by ngspice on the same header and netlist."""
+    body = open("benches/fixed_code.sp").read().split("\n", 1)[1]
+    deck = tmp_path / "fixed_code.sp"
+    deck.write_text(f"fixed_code at tt\n.include {header(tmp_path)}\n.include {netlist().resolve()}\n{body}")
+    shutil.copy(tmp_path / "session" / ".spiceinit", tmp_path / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600, env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    assert result.returncode == 0 and len(figures) == 4, result.stdout[-2000:] + result.stderr[-2000:]
+    return figures
+
+
+def test_trimmed_agrees_with_fixed_code(tmp_path):
+    with calibrate.Session(tmp_path / "session", header(tmp_path), netlist()) as session:
+        trimmed = calibrate.measure(session, 16, 4)
+    fixed = fixed_code_figures(tmp_path)
+    pairs = [("vref_v", fixed["vref_v"], trimmed["vref_low"]), ("vref_v", fixed["vref_v"], trimmed["vref_high"]),
+             ("tc_ppm", fixed["tc_ppm"], trimmed["tc_ppm"]),
+             ("line_mv_per_v", fixed["line_mv_per_v"], trimmed["line_mv_per_v"]),
+             ("iztc_tc_ppm", fixed["iztc_tc_ppm"], trimmed["iztc_tc_ppm"])]
+    for name, deck, command in pairs:
+        print(f"{name}: fixed_code {deck:.6g}, trimmed {command:.6g}, {(command / deck - 1) * 100:+.2f} %")
+    for name, deck, command in pairs:
+        assert command == pytest.approx(deck, rel=0.05), name
+
+
+def brute_force(tmp_path, seed):
+    """The routine's ratio code and the code with the smallest box after the magnitude trim."""
+    targets = calibrate.Targets.read()
+    with calibrate.Session(tmp_path / f"seed{seed}", header(tmp_path, seed), netlist()) as session:
+        result = calibrate.calibrate(session, targets)
+        boxes = []
+        for ratio in range(calibrate.RATIO_CODES):
+            v27, v85 = result.ratio_readings[ratio]
+            taps = calibrate.read_taps(session, result.first_magnitude, ratio)
+            magnitude = calibrate.pick_magnitude(taps, targets.middle(v27, v85))
+            boxes.append(calibrate.measure(session, magnitude, ratio, line=False)["tc_ppm"])
+    return result.ratio_code, boxes
+
+
+@pytest.fixture(scope="module")
+def brute_force_results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("brute_force")
+    with ThreadPoolExecutor(max_workers=len(BRUTE_FORCE_SEEDS)) as pool:
+        results = dict(zip(BRUTE_FORCE_SEEDS, pool.map(lambda seed: brute_force(folder, seed), BRUTE_FORCE_SEEDS)))
+    for seed, (chosen, boxes) in results.items():
+        best = min(range(len(boxes)), key=boxes.__getitem__)
+        print(f"seed {seed}: routine {chosen}, brute force {best}; boxes " + " ".join(f"{box:.1f}" for box in boxes))
+    return results
+
+
+# Seed 2 is a listed miss (avegap:miss:brute_force_seed_2): codes 5 and 6 give
+# boxes of 31.0 and 31.9 ppm/C, and the routine's prediction from the ideal
+# core's curvature puts them at 32.0 and 30.0, so it picks 6.
+@pytest.mark.parametrize("seed", [pytest.param(seed, marks=pytest.mark.xfail(
+    reason="listed miss avegap:miss:brute_force_seed_2, a near tie of 0.9 ppm/C")) if seed == 2 else seed
+    for seed in BRUTE_FORCE_SEEDS])
+def test_ratio_choice_equals_brute_force(brute_force_results, seed):
+    chosen, boxes = brute_force_results[seed]
+    best = min(range(len(boxes)), key=boxes.__getitem__)
+    print(f"seed {seed}: routine {chosen} at {boxes[chosen]:.2f} ppm/C, brute force {best} at {boxes[best]:.2f} ppm/C")
+    assert chosen == best
+
+
+def test_brute_force_covers_an_end_code(brute_force_results):
+    ends = [seed for seed, (chosen, _) in brute_force_results.items() if chosen in (0, calibrate.RATIO_CODES - 1)]
+    print(f"seeds that end at an end code: {ends}")
+    assert ends
+
+
+def test_nominal_design_calibrates_to_its_own_code(tmp_path):
+    """Without mismatch, the chosen code is within 5 ppm/C of the best continuous ratio."""
+    text = netlist().read_text()
+    pattern = re.compile(r"^(XRB tap7 BOT VSS rppd w=1e-6 l=)(\S+)(e-6 .*)$", re.M)
+    match = pattern.search(text)
+    assert match, "the bottom resistor of the ratio ladder is not in the netlist"
+    length = float(match.group(2))
+    swept = tmp_path / "swept.spice"
+    swept.write_text(f".param bottom={length}e-6\n" + pattern.sub(r"\1{bottom}\3", text).replace("{bottom}e-6", "{bottom}"))
+
+    targets = calibrate.Targets.read()
+    with calibrate.Session(tmp_path / "session", header(tmp_path), swept) as session:
+        result = calibrate.calibrate(session, targets)
+
+        # Lengthen or shorten the bottom of R0, below the sensed tap, by up to
+        # about one ratio step (4.3 % of 58 kohm is about 10 um of rppd)
+        boxes = {}
+
+        def box(change):
+            if change not in boxes:
+                session.run([f"alterparam bottom={length + change:.4f}e-6"])
+                boxes[change] = calibrate.measure(session, result.magnitude_code, result.ratio_code, line=False)["tc_ppm"]
+            return boxes[change]
+
+        # Golden-section search, one new box a step
+        ratio = (5 ** 0.5 - 1) / 2
+        low, high = -12.0, 12.0
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        for _ in range(8):
+            if box(left) <= box(right):
+                high, right = right, left
+                left = high - ratio * (high - low)
+            else:
+                low, left = left, right
+                right = low + ratio * (high - low)
+        chosen = box(0.0)
+    best = min(boxes, key=boxes.get)
+    print(f"ratio code {result.ratio_code}, magnitude {result.magnitude_code}: {chosen:.2f} ppm/C; "
+          f"best continuous {boxes[best]:.2f} ppm/C with the bottom of R0 {best:+.2f} um longer")
+    assert result.ratio_code == targets.nominal_ratio
+    assert chosen - boxes[best] <= 5
