@@ -167,8 +167,10 @@ def bits(code, count):
 
 
 # ngspice's default reltol of 1e-3 leaves the operating point up to about
-# 200 uV from the converged VREF, which is the whole V(85) - V(27) target
-TOLERANCES = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+# 200 uV from the converged VREF, which is the whole V(85) - V(27) target.
+# At these tolerances Newton can need more than the default 100 iterations,
+# and a point that runs out falls to the transient fallback.
+TOLERANCES = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 itl2=1000"
 
 # Every operating point after a reset starts from these node voltages. They
 # begin as typical values at 27 C and 3.3 V, and each converged reading at

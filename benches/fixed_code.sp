@@ -9,14 +9,16 @@ Vgnd vrefgnd 0 0
 Vload iztc 0 1
 
 * Tight tolerances as in the calibration session, because the default reltol
-* leaves VREF up to about 200 uV from its converged value
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+* leaves VREF up to about 200 uV from its converged value. Newton can need
+* more than 100 iterations at these tolerances, so the limits are raised.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 itl2=1000
 
 * Start each analysis near the running state, as the calibration session does,
 * so that no sweep begins in the zero-current state
-.nodeset v(xdut.pgate)={supply-1.07} v(xdut.pcas)={supply-1.47} v(xdut.pbias)={supply-1.07}
-.nodeset v(xdut.nbias)=0.9 v(xdut.a)=0.66 v(xdut.b)=0.67 v(xdut.tap)=0.66 v(xdut.qb)=0.60
-.nodeset v(xdut.x)=0.72 v(xdut.d1)=0.72 v(xdut.tail)=1.37
+.nodeset v(xdut.pgate)={supply-1.085} v(xdut.pcas)={supply-1.506} v(xdut.pbias)={supply-1.087} v(xdut.nbias)=0.914 v(xdut.sa)={supply-0.458} v(xdut.sb)={supply-0.458}
+.nodeset v(xdut.sr)={supply-0.458} v(xdut.si1)={supply-0.458} v(xdut.si2)={supply-0.458} v(xdut.st)={supply-0.457} v(xdut.a)=0.667 v(xdut.b)=0.678
+.nodeset v(xdut.tap)=0.667 v(xdut.qb)=0.610 v(xdut.x)=0.726 v(xdut.d1)=0.725 v(xdut.cz)=0.726 v(xdut.tail)=1.378
+.nodeset v(xdut.r2top)=0.864 v(xdut.sense)=1.223 v(xdut.rs)=0.836 v(xdut.sh)=1.575 v(xdut.kick)=0.003
 
 .control
 set temp = 27

@@ -161,7 +161,9 @@ def main(argv=None):
         if not all(isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0
                    for length in lengths):
             raise ValueError("every ladder length must be a positive number")
-    except (OSError, tomllib.TOMLDecodeError, KeyError, ValueError) as error:
+    except KeyError as error:
+        sys.exit(f"error: {args.sizing}: no {error.args[0]}")
+    except (OSError, tomllib.TOMLDecodeError, ValueError) as error:
         sys.exit(f"error: {args.sizing}: {error}")
 
     out = Path(args.out)

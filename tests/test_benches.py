@@ -16,6 +16,11 @@ def run(tmp_path, bench, cell, vdd=3.3):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     title, body = Path(f"benches/{bench}.sp").read_text().split("\n", 1)
+
+    # Give every node that the deck's node sets name a path to ground, so the
+    # stand-in holds it whether or not it uses the node
+    nodes = sorted(set(re.findall(r"v\(xdut\.(\w+)\)=", body)))
+    cell = "\n".join([cell] + [f"Rnodeset_{node} {node} 0 1e12" for node in nodes])
     deck = tmp_path / f"{bench}.sp"
     deck.write_text("\n".join([title, f".param vdd={vdd}", f".subckt bandgap_ref {PORTS}", cell, ".ends", body]))
     result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path)

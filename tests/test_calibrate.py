@@ -186,3 +186,29 @@ def test_code_arguments_are_checked(capsys):
     assert "outside" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         calibrate.main(["--header", "h", "--netlist", "n", "--codes", "16", "x"])
+
+
+def test_tilt_moves_the_ratio_pick():
+    # Code 4 sits 0.4 steps above the target; a tilt of -0.2 steps for code 4
+    # and +0.2 for code 3 makes code 3 the nearer
+    readings = ratio_readings(linear_drifts(0.4 * STEP))
+    assert calibrate.pick_ratio(readings, FLAT) == 4
+    tilts = {code: 0.0 for code in range(8)}
+    tilts[3], tilts[4] = 0.2 * STEP, 0.2 * STEP
+    picked = calibrate.pick_ratio(readings, FLAT, tilts)
+    print(f"with the tilts: code {picked}")
+    assert picked == 3
+
+
+def test_tilt_follows_the_rhigh_share():
+    targets = Targets.read()
+    span = calibrate.HIGH - calibrate.LOW
+    per_code = targets.tilt(16, 17) / span * 1e6
+    print(f"TC of R2 below the tap: {per_code:+.3f} ppm/C a code at tap 16")
+
+    # rhigh is 6.9 % of R2 below the middle tap and 2470 ppm/K below rppd,
+    # and one code moves the tap by 0.52 % of R2
+    expected = 0.0688 * 0.00516 * (170 + 2300)
+    assert per_code == pytest.approx(expected, rel=0.05)
+    assert targets.tilt(16, 16) == 0
+    assert targets.tilt(0, 31) > 0

@@ -1,0 +1,35 @@
+psrr: supply rejection at VREF, 10 kHz, VREF loaded with 10 pF
+
+* Mid codes: TRIM_MAG = 16, TRIM_RATIO = 4. The trim bits that are 1 are tied
+* to vdd and so carry the supply's ac signal: on a chip they come from logic
+* on the same rail, so they move with it, and this is the realistic case.
+Vdd vdd 0 dc {vdd} ac 1
+Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
+Vgnd vrefgnd 0 0
+Vload iztc 0 1
+Cload vref 0 10p
+
+* Tight tolerances as in the calibration session
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 itl2=1000
+
+* Start the operating point near the running state, as fixed_code does
+.nodeset v(xdut.pgate)={vdd-1.085} v(xdut.pcas)={vdd-1.506} v(xdut.pbias)={vdd-1.087} v(xdut.nbias)=0.914 v(xdut.sa)={vdd-0.458} v(xdut.sb)={vdd-0.458}
+.nodeset v(xdut.sr)={vdd-0.458} v(xdut.si1)={vdd-0.458} v(xdut.si2)={vdd-0.458} v(xdut.st)={vdd-0.457} v(xdut.a)=0.667 v(xdut.b)=0.678
+.nodeset v(xdut.tap)=0.667 v(xdut.qb)=0.610 v(xdut.x)=0.726 v(xdut.d1)=0.725 v(xdut.cz)=0.726 v(xdut.tail)=1.378
+.nodeset v(xdut.r2top)=0.864 v(xdut.sense)=1.223 v(xdut.rs)=0.836 v(xdut.sh)=1.575 v(xdut.kick)=0.003
+
+.control
+op
+let vrun = v(vref)
+if abs(vrun - 0.8) gt 0.08
+  echo "error: running VREF $&vrun V is more than 10% from 0.800 V"
+  quit 1
+end
+
+* One point at 10 kHz. The ratio keeps the supply's ac amplitude out of the
+* figure, so positive dB means rejection.
+ac lin 1 10e3 10e3
+let psrr = -db(v(vref) / v(vdd))
+echo "psrr_10khz_db = $&psrr"
+.endc
+.end

@@ -1,0 +1,241 @@
+# The noise deck's figure against a hand estimate from the input pair and the resistors
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from spice_header import header, netlist
+
+DECK = Path("benches/noise.sp")
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+OPTRAN = "optran 1 1 1 100n 300u 0"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SWEEP = re.compile(r"^noise v\(vref\) vdd (dec \d+ \S+ \S+)", re.M)
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15 + 27
+
+# The magnitude tree's switches that are on at TRIM_MAG = 16, from the pin
+# VREF down to tap16 of the ladder
+VREF_SWITCHES = ["xms4_1", "xms3_2", "xms2_4", "xms1_8", "xms0_16"]
+
+# Operating-point figures read from the same run as the deck's figure
+PROBES = {
+    "v_a": "v(xdut.a)", "v_b": "v(xdut.b)", "v_tap": "v(xdut.tap)", "v_qb": "v(xdut.qb)",
+    "v_vref": "v(vref)", "v_tail": "v(xdut.tail)", "v_d1": "v(xdut.d1)",
+    "i_r1a": "abs(@n.xdut.xr1a.nr1[ibody])", "i_r1b": "abs(@n.xdut.xr1b.nr1[ibody])",
+    # The bottom resistor of each ladder carries the whole ladder's current
+    "i_r0": "abs(@n.xdut.xrat.xrb.nr1[ibody])", "i_r2": "abs(@n.xdut.xmag.xrh.nr1[ibody])",
+    "ic_q1": "@q.xdut.xq1.qnpn13g2[ic]",
+    "ic_q2": " + ".join(f"@q.xdut.xq2{letter}.qnpn13g2[ic]" for letter in "abcdefgh"),
+    "ids_m1": "@n.xdut.xm1.nsg13_hv_pmos[ids]",
+    **{f"gds_{name}": f"@n.xdut.xmag.{name}.nsg13_hv_nmos[gds]" for name in VREF_SWITCHES},
+}
+
+# One sg13_hv_pmos of the input pair, alone, at XM1's terminal voltages. The
+# drain sits on a source whose current a 1-ohm transresistance turns into
+# the output, so the output density is the drain-current noise in A^2/Hz.
+PAIR_DEVICE = """pair device: one sg13_hv_pmos of the input pair at XM1's bias
+.include {header}
+Vs s 0 {v_tail}
+Vg g 0 dc {v_a} ac 1
+Vd d 0 {v_d1}
+XM d g s s sg13_hv_pmos w=50u l=5u ng=10 m=1
+Hsense out 0 Vd 1
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+.option sqrnoise
+.control
+op
+let ids = @n.xm.nsg13_hv_pmos[ids]
+let gm = @n.xm.nsg13_hv_pmos[gm]
+let sid = @n.xm.nsg13_hv_pmos[sid]
+print ids
+print gm
+print sid
+noise v(out) vg {sweep}
+setplot noise1
+set filetype=ascii
+write device.raw frequency onoise_spectrum
+.endc
+.end
+"""
+
+
+def read_raw(path):
+    """Names and columns of an ascii raw file with real values."""
+    lines = Path(path).read_text().splitlines()
+    start = lines.index("Variables:") + 1
+    stop = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
+    names = [line.split()[1] for line in lines[start:stop]]
+    names = [name[2:-1] if name.startswith("v(") else name for name in names]
+    words = " ".join(lines[stop + 1:]).split()
+    width = len(names) + 1
+    rows = [[float(word) for word in words[i + 1:i + width]] for i in range(0, len(words), width)]
+    return names, [list(column) for column in zip(*rows)]
+
+
+def integral(frequencies, density):
+    """Trapezoids over the sweep, as the deck integrates."""
+    return sum((f2 - f1) * (d1 + d2) / 2 for f1, f2, d1, d2 in
+               zip(frequencies, frequencies[1:], density, density[1:]))
+
+
+def ngspice(folder, deck):
+    """Run a deck in folder with the kit's OSDI models from an own start-up file."""
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not installed")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / name}" for name in OSDI),
+                                                  OPTRAN]) + "\n")
+    result = subprocess.run([program, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
+                            env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(folder),
+                                 "OMP_NUM_THREADS": "1"})
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return figures
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The noise deck on the tt header and the schematic netlist, then the pair device alone."""
+    folder = tmp_path_factory.mktemp("noise")
+    title, body = DECK.read_text().split("\n", 1)
+    sweep = SWEEP.search(body)
+    assert sweep, "the noise deck has no noise analysis from v(vref) to vdd"
+
+    # After the deck's own lines: the noise1 plot to a file, and the operating point
+    probes = ["set filetype=ascii", "write noise1.raw", "setplot op1"]
+    for name, expression in PROBES.items():
+        probes += [f"let op_{name} = {expression}", f"print op_{name}"]
+    body = body.replace("\n.endc", "\n" + "\n".join(probes) + "\n.endc", 1)
+    deck = folder / "noise.sp"
+    deck.write_text(f"{title} at tt\n.include {header(folder)}\n.include {netlist().resolve()}\n{body}")
+    figures = ngspice(folder, deck)
+    assert "noise_0p1_10hz_uv" in figures, "the deck printed no noise figure"
+    bias = {name: figures[f"op_{name}"] for name in PROBES}
+    names, columns = read_raw(folder / "noise1.raw")
+
+    device = folder / "device"
+    device.mkdir()
+    (device / "device.sp").write_text(PAIR_DEVICE.format(header=header(device), sweep=sweep.group(1), **bias))
+    single = ngspice(device, device / "device.sp")
+    device_names, device_columns = read_raw(device / "device.raw")
+    return {"figure": figures["noise_0p1_10hz_uv"], "bias": bias, "names": names, "columns": columns,
+            "single": single, "device": dict(zip(device_names, device_columns))}
+
+
+def test_every_device_density_is_positive(runs):
+    """No device, the trim switches above all, adds a negative or nan density at VREF."""
+    names, columns = runs["names"], runs["columns"]
+    sources = [(name, column) for name, column in zip(names, columns) if name.startswith("onoise_")]
+    bad = [name for name, column in sources if any(value != value or value < 0 for value in column)]
+    print(f"{len(sources)} noise densities at VREF, {len(bad)} negative or nan")
+    assert not bad, bad
+
+    # Each switch on VREF's path is in series with the pin, which carries no
+    # current, so its channel noise reaches VREF as 4kT Ron
+    table = dict(zip(names, columns))
+    for name in VREF_SWITCHES:
+        density = table[f"onoise_n.xdut.xmag.{name}.nsg13_hv_nmos_idid"][0]
+        thermal = 4 * BOLTZMANN * KELVIN / runs["bias"][f"gds_{name}"]
+        print(f"{name}: {math.sqrt(density) * 1e9:.3f} nV/rtHz at VREF, 4kT Ron {math.sqrt(thermal) * 1e9:.3f}")
+        assert density == pytest.approx(thermal, rel=0.2), name
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "deck 79.7 uV against a hand estimate of 31.3 uV from the input pair and the resistors, 2.54x at tt: "
+    "the estimate's pair term matches the deck's pair (31.4 uV), but in the deck the mirror PMOS MB, MR and "
+    "MA carry 79 % of the noise power and the pair 15.5 %"))
+def test_deck_agrees_with_hand_estimate(runs):
+    bias, single, device = runs["bias"], runs["single"], runs["device"]
+    thermal_voltage = BOLTZMANN * KELVIN / CHARGE
+
+    # Resistances by Ohm's law on the operating point. The sensed tap and
+    # VREF draw no current, so the part of each ladder below them carries the
+    # ladder's current.
+    r0_low = (bias["v_tap"] - bias["v_qb"]) / bias["i_r0"]
+    r0 = (bias["v_b"] - bias["v_qb"]) / bias["i_r0"]
+    r1a = bias["v_a"] / bias["i_r1a"]
+    r1b = bias["v_b"] / bias["i_r1b"]
+    r2_low = bias["v_vref"] / bias["i_r2"]
+    re1 = thermal_voltage / bias["ic_q1"]
+    re2 = thermal_voltage / bias["ic_q2"]
+    print(f"R0 {r0 / 1e3:.2f}k, below the tap {r0_low / 1e3:.2f}k; R1A {r1a / 1e3:.1f}k, R1B {r1b / 1e3:.1f}k; "
+          f"R2 below VREF {r2_low / 1e3:.1f}k; re1 {re1 / 1e3:.2f}k, re2 {re2 / 1e3:.2f}k")
+
+    # Loop gain from the op-amp input to VREF. An input offset v moves the
+    # mirror current I, and every mirror output carries the same change:
+    #   node a:   dVa = dI (re1 || R1A)
+    #   node b:   dI = k dI0, with k = 1 + (re2 + R0) / R1B for the current I0 in R0
+    #   the tap:  dVtap = dI0 (re2 + R0 below the tap)
+    #   the loop: dVa = dVtap + v
+    # so dI = v / D, D = (re2 + R0_low) / k - re1 || R1A, and VREF = I R2_low:
+    #   dVREF / v = R2_low / R0_low * k R0_low / (re2 + R0_low - k (re1 || R1A))
+    ra = re1 * r1a / (re1 + r1a)
+    k = 1 + (re2 + r0) / r1b
+    rt = (re2 + r0_low) / k
+    divisor = rt - ra
+    factor = r0_low / divisor
+    gain = r2_low / divisor
+    print(f"R2_low / R0_low = {r2_low / r0_low:.3f}, factor k R0_low / (re2 + R0_low - k re1||R1A) = {factor:.3f} "
+          f"(k = {k:.3f}), loop gain to VREF {gain:.3f}")
+
+    # The pair device alone at XM1's bias
+    assert single["ids"] == pytest.approx(bias["ids_m1"], rel=1e-3), "the device is not at XM1's drain current"
+    frequencies = device["frequency"]
+    assert frequencies == pytest.approx(runs["columns"][runs["names"].index("frequency")], rel=1e-9)
+    drain = device["onoise_spectrum"]
+    gm, white = single["gm"], single["sid"]
+    print(f"pair device: {single['ids'] * 1e6:.4f} uA, gm {gm * 1e6:.3f} uS, drain noise {drain[0]:.3e} A^2/Hz at "
+          f"{frequencies[0]:g} Hz and {drain[-1]:.3e} at {frequencies[-1]:g} Hz, thermal {white:.3e}")
+
+    # Both devices of the pair, referred to the gate and then to VREF
+    band = frequencies[-1] - frequencies[0]
+    pair_flicker = gain ** 2 * 2 * integral(frequencies, [value - white for value in drain]) / gm ** 2
+    pair_thermal = gain ** 2 * 2 * white / gm ** 2 * band
+
+    # 4kTR of the network. From the equations above, with each resistor's
+    # noise voltage in series or noise current in parallel:
+    #   dI D = v + e(R0_low)(1 - Rt/R1B) - e(R0 above the tap) Rt/R1B + i(R1A) Ra - i(R1B) Rt
+    # with Rt = (re2 + R0_low) / k and Ra = re1 || R1A. R2 below VREF, fed by
+    # the mirror, puts its own noise voltage on VREF.
+    four_kt = 4 * BOLTZMANN * KELVIN
+    resistors = {
+        "R0 below the tap": gain ** 2 * four_kt * r0_low * (1 - rt / r1b) ** 2,
+        "R0 above the tap": gain ** 2 * four_kt * (r0 - r0_low) * (rt / r1b) ** 2,
+        "R1A": gain ** 2 * four_kt / r1a * ra ** 2,
+        "R1B": gain ** 2 * four_kt / r1b * rt ** 2,
+        "R2 below VREF": four_kt * r2_low,
+    }
+    terms = {"pair flicker": pair_flicker, "pair thermal": pair_thermal,
+             **{name: density * band for name, density in resistors.items()}}
+    estimate = math.sqrt(sum(terms.values())) * 1e6
+    for name, power in terms.items():
+        print(f"  {name}: {math.sqrt(power) * 1e6:.4f} uV rms")
+
+    # Where the deck's own noise power lies, device by device
+    names, columns = runs["names"], runs["columns"]
+    devices = {name: integral(frequencies, column) for name, column in zip(names, columns)
+               if name.startswith("onoise_") and any(other.startswith(name + "_") for other in names)}
+    total = integral(frequencies, columns[names.index("onoise_spectrum")])
+    largest = sorted(devices.items(), key=lambda item: -item[1])[:8]
+    print("deck's largest shares: " + ", ".join(f"{'.'.join(name.split('.')[2:-1])} {power / total * 100:.1f} %"
+                                              for name, power in largest))
+    pair_share = sum(power for name, power in devices.items() if re.search(r"\.xm[12]\.", name)) / total
+    print(f"input pair in the deck: {pair_share * 100:.1f} % of the power; hand estimate of the pair alone "
+          f"{math.sqrt(pair_flicker + pair_thermal) * 1e6:.2f} uV against the deck's "
+          f"{math.sqrt(pair_share * total) * 1e6:.2f} uV")
+
+    ratio = runs["figure"] / estimate
+    print(f"deck {runs['figure']:.2f} uV, hand estimate {estimate:.2f} uV, ratio {ratio:.3f}")
+    assert 0.5 <= ratio <= 2

@@ -99,7 +99,7 @@ The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and pr
 
 ## The bandgap reference
 
-bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the PTAT resistor R0 in branch B equal to node a of branch A, so the branch current is Vbe/R1 plus dVbe/R0 and has no first-order temperature coefficient. A cascoded sg13_hv_pmos mirror copies that current into branch A, branch B, the output ladder R2 (VREF is its tap) and two units for IZTC. R2 holds a series rhigh part of 6.88% that cancels the +170 ppm/C of rppd, so VREF and IZTC are flat together. R1a is drawn 3% above R1b, which drives the core out of its low-current states. The trim inputs are ports only in this version, and R0 and R2 are drawn at their mid codes.
+bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the PTAT resistor R0 in branch B equal to node a of branch A, so the branch current is Vbe/R1 plus dVbe/R0 and has no first-order temperature coefficient. A cascoded sg13_hv_pmos mirror copies that current into branch A, branch B, the output ladder R2 (VREF is its tap) and two units for IZTC. R2 holds a series rhigh part of 6.88% that cancels the +170 ppm/C of rppd, so VREF and IZTC are flat together. R1a is drawn 3% above R1b, which drives the core out of its low-current states. R2 and R0 are the trim ladders: TRIM_MAG[4:0] picks the tap of R2 that is VREF, and TRIM_RATIO[2:0] picks the tap of R0 that the op-amp senses.
 
 | Port | Type | Description |
 |---|---|---|
@@ -108,16 +108,46 @@ bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the
 | VREF | analog output | 0.800 V after calibration, to a high-impedance input |
 | VREFGND | analog ground | bottom of the R2 ladder, tied to VSS outside the block |
 | IZTC | current output | 5 uA sourced from VDD |
-| TRIM_MAG[4:0] | digital input | magnitude code (not connected yet) |
-| TRIM_RATIO[2:0] | digital input | PTAT/CTAT-ratio code (not connected yet) |
+| TRIM_MAG[4:0] | digital input | magnitude code, static at VDD or VSS |
+| TRIM_RATIO[2:0] | digital input | PTAT/CTAT-ratio code, static at VDD or VSS |
 
 The op-amp is a two-stage Miller amplifier with a PMOS input pair of 250 um2 a device in its own well, an NMOS mirror load and an NMOS common-source second stage. Its Miller capacitor is a 50 um by 50 um cap_cmim with 200 um of rppd in series. The mirror devices are 8 um by 8 um (64 um2). The start-up copies the core current into a sense resistor that is 70% rhigh and 30% rppd, so its release point tracks the Vbe of the low-current states over temperature. An NMOS inverter with a weak pull-up drives the pull-down on the mirror gate line and a source follower that lifts the op-amp's first-stage output, so the op-amp resumes from its working point. A second, switched copy of the core current adds hysteresis once the core runs.
 
 The nets that the benches force or probe carry these labels, which the layout will use too: pgate (mirror gate line), pcas (cascode gate), sense (sense node), kick (pull-down gate), a and tap (op-amp inputs).
 
+### Trim ladders
+
+Both trims select a tap of an rppd ladder through a binary tree of sg13_hv_nmos switches (w = 1 um, l = 1 um), so no switch carries branch current. Each code bit drives the switches directly and through one sg13_hv inverter for its complement. Bit 0 sits at the leaves of the tree.
+
+| Trim | Ladder | Codes | Step | Range |
+|---|---|---|---|---|
+| Magnitude, TRIM_MAG[4:0] | R2: 31 equal rppd segments of 6.16 um above 1060.07 um of rppd and 14.79 um of rhigh. Code 0 is the lowest tap and code 31 is the top of R2. | 32 | 0.516% of VREF | -8.0% to +8.0% about the middle of codes 15 and 16 |
+| Ratio, TRIM_RATIO[2:0] | R0: 7 rppd segments above a fixed bottom part. Code 0 senses the top of R0 (node b) and code 7 the lowest tap. | 8 | 4.314% of the PTAT current | -17.3% to +12.9%, with the nominal design on code 4 |
+
+The ratio taps are placed so that the conductance below the sensed tap grows by the same step from code to code. The PTAT current and the PTAT part that the resistance above the tap adds to branch B both scale with that conductance, so the steps of V(85 C) - V(27 C) are even. The nominal design lands on code 4 and not between two codes, because the residual TC is about 12 ppm/C for every 1% of PTAT error.
+
+The rhigh part of R2 lies below tap 0, so its share of the resistance below VREF, and with it the TC of that resistance, changes from tap to tap: from -15.2 ppm/C at code 0 to +12.2 ppm/C at code 31, against code 16. The calibration allows for this, as described below.
+
+`python3 schematics/trim_ladders.py SIZING.toml --out FOLDER` types out schematics/trim_magnitude.sch, trim_ratio.sch and their symbols from the sizing. The committed files are generated and say so. `make` writes them again into build/schematics from the built sizing, and [[rebuilt]] entries hold the two equal. xschem finds the symbols through schematics/xschemrc, which sources the kit's xschemrc and adds the schematics folder.
+
+### Calibration
+
+`python3 -m avegap.calibrate` calibrates one chip and measures it. Under signoff it reads the corner header, the netlist and the run folder from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. On its own, give them with `--header`, `--netlist` and `--folder`, and add `--codes MAGNITUDE RATIO` to measure at fixed codes without calibrating.
+
+The routine follows a tester's steps at 3.3 V:
+
+1. It reads all 32 magnitude taps at 27 C at ratio code 4 in one operating point, since no switch carries current, and picks the tap that puts the flattest box's middle at 0.800 V.
+2. At that tap it reads VREF at 27 C and 85 C for each of the eight ratio codes, one temperature sweep each.
+3. For each ratio code it predicts the magnitude code that the code will need, by scaling the taps of step 1 with that code's reading at 27 C, and adds the TC change of that tap to the code's V(85)/V(27) - 1. It picks the ratio code whose corrected figure lies closest to the sizing's prediction for the flattest box, -188.9 ppm. Ties go to the code nearer code 4, then to the lower code.
+4. It reads the 32 taps again at the chosen ratio code and picks the tap that puts the predicted box middle at 0.800 V. The box is predicted from the two readings and the curvature that the sizing fits to its ideal core.
+
+The whole calibration and the measurement run in one ngspice session in pipe mode, so every reading sees the same mismatch sample. The codes change with alterparam and reset, and ngspice keeps the sample across a reset because the header holds `.option seed`. Every operating point after a reset starts from node sets taken from the last converged reading at 27 C.
+
+The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V to 3.6 V at 27 C, with IZTC delivering into 1 V, and prints vref_v (lowest and highest), tc_ppm, line_mv_per_v, iztc_tc_ppm, ratio_code and magnitude_code. A reading outside 0.800 V +-20%, a V(85) more than 5% from V(27), an end code, or a magnitude code that differs from its prediction is printed as a note. The routine still prints its figures and exits 0, so a broken chip fails its rows. A failed ngspice run, a reading that cannot be parsed, or sweeps that begin more than 100 uV apart at 27 C and 3.3 V exit 1.
+
 ### Sizing
 
-`python3 -m avegap.sizing` recomputes the core from the kit's models by ngspice runs at the design current, and writes the design values that the schematic uses to build/sizing/bandgap_ref_sizing.toml. The committed copy, schematics/bandgap_ref_sizing.toml, is held equal to it by a [[rebuilt]] entry, and a test holds the schematic's resistor lengths equal to it. These figures are from that command:
+`python3 -m avegap.sizing` recomputes the core from the kit's models by ngspice runs at the design current, and writes the design values that the schematic uses to build/sizing/bandgap_ref_sizing.toml. The committed copy, schematics/bandgap_ref_sizing.toml, is held equal to it by a [[rebuilt]] entry, and tests hold the schematic's resistor lengths and the trim ladders equal to it. The ratio trim range is three sigma of the npn and op-amp errors plus the npn corner shift. The step is that range over 3.5 codes, so that a half step past the shorter side still reaches the range. The calibration figures come from a cubic fit of the ideal core's VREF from -40 C to 125 C. These figures are from that command:
 
 | Figure | Model | Notes, for comparison only |
 |---|---|---|
@@ -127,16 +157,26 @@ The nets that the benches force or probe carry these labels, which the layout wi
 | dVbe of the 1:8 pair | 55.07 mV | |
 | d(dVbe)/dT per unit ln ratio | +0.0926 mV/K | +0.086 mV/K (same, section 1) |
 | R1/R0, first order at 27 C | 8.277 | |
-| R1b/R0L for the flattest box | 7.666 | R3/R1 = 2.3066 belongs to another topology (same, section 1.1) |
+| R1b/R0L for the flattest box, ratio code 4 | 7.618 | R3/R1 = 2.3066 belongs to another topology (same, section 1.1) |
 | rhigh fraction of R2 | 0.0688 | |
 | Ratio trim range and step | +-15.1%, 4.314% | |
+| Ratio codes, nominal on code 4 | -17.3% to +12.9% | |
 | Magnitude trim range and step | +-8.0%, 0.516% | |
+| Box TC of the ideal core at the flattest ratio | 2.2 ppm/C | |
+| V(85)/V(27) - 1 of the flattest box | -188.9 ppm | |
+| Curvature a2 and a3 of V/V(27) about 27 C | -0.0675 ppm/C2, +0.000345 ppm/C3 | |
 
 ### Simulation settings
 
 The kit's npn13G2 units are instantiated with selft=0. With the kit's self-heating node, ngspice 45 stops with NaN ("The temperature limiting function received NaN") in this circuit's operating point and start-up transients. At about 1 uW a unit the rise is a few mK. Note that the extracted netlists of a later layout will carry the kit's default, so this must be looked at again there.
 
-signoff/bandgap_ref.toml sets `method=gear rshunt=1e12` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. At -40 C the Newton iteration of the operating point fails, and ngspice falls back on a transient. Its default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it. This is enough for the signed-off runs (the three corners and 40 samples at tt), but not yet for samples at ss_cold: a first probe there found no operating point in 13 of 20 samples, which the crossing study must solve first.
+signoff/bandgap_ref.toml sets `method=gear rshunt=1e12 reltol=1e-4 itl1=1000 itl2=1000` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. Where the Newton iteration of an operating point fails, ngspice falls back on a transient, whose default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it.
+
+That fallback is a last resort, because its end point is not always a DC solution. With the trim trees in the schematic, a stability run at ss_cold that took its operating point from the fallback read a phase margin of 22 deg, and a fixed_code run at tt read 406 ppm/C from sweeps that began at such a point. Every bench except release therefore starts its operating point from node sets near the running state (the same values in each deck and in avegap.calibrate), and the benches that measure microvolts (fixed_code, trim, psrr, noise and the calibration) run at `reltol=1e-6 vntol=1e-9 abstol=1e-15`. At those tolerances Newton can need more than the default 100 iterations, hence itl1 and itl2. The default reltol of 1e-3 leaves VREF up to about 200 uV from the converged value, which is as large as the calibration's V(85) - V(27) target.
+
+The startup bench also sets `trtol=1`. With the default of 7, the 10 us ramp of 4 of the 40 samples stopped with "timestep too small" near 0.54 V of supply, where the trim inverters switch.
+
+A first probe at ss_cold with mismatch found no operating point in 13 of 20 samples before the node sets were added. The crossing study has not been repeated since.
 
 ### Benches
 
@@ -148,29 +188,58 @@ signoff/bandgap_ref.toml sets `method=gear rshunt=1e12` and, in the ngspice star
 | stability | phase_margin_deg of the core loop, from the return ratio at pgate with the op-amp inputs held at AC ground (Blackman) |
 | fixed_code | vref_v at 27 C and 3.3 V, tc_ppm from -40 C to 125 C, line_mv_per_v from 3.0 V to 3.6 V and iztc_tc_ppm, at the mid codes |
 | release | release_pct, the core current at which the start-up lets go, as a share of the running current |
+| trim | magnitude_dnl_lsb and ratio_dnl_lsb, each the lowest and the highest step in LSB of the mean step. The magnitude steps are VREF at every code, read through the tap tree in one sweep of the code. The ratio steps are V(85 C) - V(27 C) at each ratio code, one temperature sweep each. `python3 -m avegap.trim` computes the DNL from the deck's readings |
+| trimmed | the command `python3 -m avegap.calibrate`: calibrates the corner or sample, then prints vref_v (lowest and highest from -40 C to 125 C), tc_ppm, line_mv_per_v, iztc_tc_ppm, ratio_code and magnitude_code |
+| psrr | psrr_10khz_db, from an ac run with the supply as the source and VREF loaded with 10 pF |
+| noise | noise_0p1_10hz_uv, the rms noise at VREF from 0.1 Hz to 10 Hz. The deck stops on a density that is nan or not positive |
+
+The trim bench reads each magnitude code through the tree rather than the ladder's nodes, because a tap that is open between the ladder and its switch leaves the ladder node at its right voltage. The planted fault tests/faults/open_trim_tap.patch opens tap 13 that way, and the trim_magnitude_dnl row catches it.
 
 Settling is the time from the end of the ramp, or from time zero in the forced case, until VREF stays within 1% of the running value. It is clamped at 0 and reads the transient's length when VREF never settles. The forced case also fails when the gate line does not start within 10 mV of VDD, or VREF does not start below 10% of the running value.
 
-These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic, before any layout:
+These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic, before any layout, after the trim ladders were added:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| supply, supply_mc | at most 40 uA | 30.98 uA, 29.96 uA | ff_hot at -40 C, tt sample 10 |
-| startup_ramp_10us, _mc | at most 50 us | 10.21 us, 9.39 us | ff_hot, tt sample 6 |
+| supply, supply_mc | at most 40 uA | 30.98 uA, 30.01 uA | ff_hot at -40 C, tt sample 10 |
+| startup_ramp_10us, _mc | at most 50 us | 10.83 us, 8.87 us | ff_hot, tt sample 17 |
 | startup_ramp_1ms, _mc | at most 50 us | 0 us, 0 us | every run |
-| startup_zero_state, _mc | at most 50 us | 16.74 us, 14.42 us | ss_cold, tt sample 1 |
-| startup_off, _mc | at most 0.1 V | 6.6 mV, 4.0 mV | ff_hot, tt sample 6 |
-| mirror, mirror_mc | -2% to 2% | 0.0001%, 0.78% (3 sigma) | ss_cold, tt |
-| stability (own, printed) | at least 45 deg | 70.65 deg | tt |
-| startup_release (printed) | 60% to 85% | 64.3% (71.7% tt, 70.4% ss_cold) | ff_hot |
+| startup_zero_state, _mc | at most 50 us | 17.74 us, 15.65 us | ss_cold, tt sample 31 |
+| startup_off, _mc | at most 0.1 V | 6.6 mV, 4.0 mV | ff_hot, tt sample 17 |
+| mirror, mirror_mc | -2% to 2% | 0.0044%, 0.79% (3 sigma) | ss_cold, tt |
+| stability (own, printed) | at least 45 deg | 69.87 deg | ss_cold |
+| startup_release (printed) | 60% to 85% | 64.3% (71.7% at tt) | ff_hot |
 
-At the drawn mid codes, before calibration, `signoff sim signoff/bandgap_ref.toml fixed_code --schematic` gives:
+After calibration, the same run gives:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| vref, vref_mc | 0.792 V to 0.808 V | 0.7981 V to 0.8022 V; 0.7959 V to 0.8030 V | corners; 40 samples |
+| tc, tc_mc | at most 60 ppm/C | 13.65 ppm/C; 33.56 ppm/C | ff_hot; tt sample 16 |
+| line, line_mc | at most 2 mV/V | 0.0068 mV/V; 0.0075 mV/V | ss_cold; tt sample 26 |
+| trim_magnitude_dnl | -0.5 to 0.5 LSB | -0.00022 to +0.00027 LSB | ss_cold |
+| trim_ratio_dnl | -0.5 to 0.5 LSB | -0.014 to +0.015 LSB | ss_cold |
+| iztc_tc (printed) | at most 60 ppm/C | 37.39 ppm/C (30.92 at tt) | ff_hot |
+| psrr (printed) | at least 40 dB | 20.8 dB (21.1 at tt) | ff_hot |
+| noise (printed) | none | 78.3 uV to 81.6 uV (79.7 at tt) | the three corners |
+
+| Corner | Ratio code | Magnitude code | Box TC | IZTC box TC |
+|---|---|---|---|---|
+| tt | 4 | 16 | 3.32 ppm/C | 30.92 ppm/C |
+| ss_cold | 4 | 13 | 7.72 ppm/C | 24.37 ppm/C |
+| ff_hot | 4 | 18 | 13.65 ppm/C | 37.39 ppm/C |
+
+Over the 40 samples the box TC has a median of 14.2 ppm/C and a highest of 33.6 ppm/C. The samples use ratio codes 1 to 7, 17 of them code 4, and one sample (6) ends at code 7, an end code. So the 3-bit ratio trim covers this draw of the npn13G2 spread with margin to the 60 ppm/C limit, and what is left is mostly the half step of the ratio trim. The PSRR misses its goal: the supply-to-VREF gain rises 20 dB a decade from -100 dB at 1 Hz, so the loop gain has run out well below 10 kHz.
+
+At the drawn mid codes, before calibration, the fixed_code bench in the same run gives:
 
 | Corner | VREF at 27 C | Box TC | IZTC box TC | Line |
 |---|---|---|---|---|
-| tt | 0.8001 V | 2.88 ppm/C | 32.2 ppm/C | 0.0060 mV/V |
-| ss_cold | 0.8116 V | 4.23 ppm/C | 23.2 ppm/C | 0.0072 mV/V |
-| ff_hot | 0.7886 V | 15.49 ppm/C | 38.3 ppm/C | 0.0043 mV/V |
+| tt | 0.8022 V | 3.32 ppm/C | 30.92 ppm/C | 0.0061 mV/V |
+| ss_cold | 0.8135 V | 5.68 ppm/C | 24.37 ppm/C | 0.0069 mV/V |
+| ff_hot | 0.7909 V | 12.71 ppm/C | 37.39 ppm/C | 0.0051 mV/V |
+
+tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (3.32 against 2.42 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Seed 2 is a listed miss: codes 5 and 6 give 31.04 and 31.94 ppm/C, and the routine picks 6. tests/test_noise_estimate.py holds the noise figure against an estimate from the op-amp input pair and the resistors, 31.3 uV at tt, which is 2.54 times below the bench and a listed miss, because the PMOS mirror gives 79% of the noise power.
 
 The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
