@@ -57,31 +57,51 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, at each corner
    * - startup, 3 corners and 40 samples, three transients each
      - under 20 s each
-     - 1.1 s to 2.4 s a run (2.4 s at ss_cold)
-     - same method
+     - 7.8 s (tt) and 8.8 s (ss_cold) a run, with trtol=1 since the trim trees
+     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, after the trim ladders were added
    * - mirror, 3 corners and 40 samples
      - under 2 s each
      - 0.17 s to 0.44 s a run
-     - same method
+     - one ngspice run of the deck that ``signoff run`` wrote, before the trim ladders
    * - stability, 3 corners
      - under 2 s each
-     - 0.24 s to 0.78 s a run
-     - same method
+     - 0.55 s a run (ss_cold)
+     - same method as startup
    * - fixed_code, 3 corners
      - under 2 s each
-     - 0.48 s to 0.60 s a run
-     - same method
+     - 0.86 s a run (ss_cold)
+     - same method as startup
    * - release (start-up release point), 3 corners
      - none set
      - 0.60 s to 0.84 s a run
-     - same method
+     - before the trim ladders
+   * - trim, 3 corners
+     - under 2 s each
+     - 3.4 s (tt) and 5.2 s (ss_cold) a run, over the budget: eight resets and temperature sweeps for the ratio codes and one sweep of the 32 magnitude codes
+     - same method as startup
+   * - trimmed, 3 corners and 40 samples, one ngspice session each
+     - under 10 s each
+     - 4.0 s at tt, about 4 s to 7 s a sample when eight run at once
+     - ``python3 -m avegap.calibrate`` in the run folder that ``signoff run`` wrote; samples from runs outside signoff
+   * - psrr and noise, 3 corners
+     - under 2 s each
+     - 0.61 s and 0.53 s a run (ss_cold)
+     - same method as startup
+   * - open_trim_tap fault (netlist rebuild and the trim bench)
+     - under 10 minutes for all faults
+     - 14 s to 57 s, depending on the load from the other checks
+     - faults check of ``signoff run signoff/bandgap_ref.toml``
+   * - Unit tests of the calibration (tests/test_calibration_runs.py)
+     - none set
+     - about 2 minutes, most of it the brute-force search over four seeds and the continuous-ratio search
+     - ``python3 -m pytest tests/test_calibration_runs.py``
    * - ``signoff run signoff/bandgap_ref.toml``, schematic only
      - none set
-     - 13 s (91 s of CPU time)
-     - the command on an 8-core machine
+     - 3 minutes 51 s (22 minutes of CPU time)
+     - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault
    * - Whole ``bash .ci/run``
      - 60 minutes
      - 56 s
      - ``bash .ci/run`` on a clean clone, empty HOME, with the nx4 array and the guard-ring check
 
-The reference's remaining benches (trimmed, trim, psrr, noise, model) and the bias bank's bench are added here when each is first written.
+The reference's model bench and the bias bank's bench are added here when each is first written.

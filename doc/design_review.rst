@@ -33,12 +33,12 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - TC, line regulation and IZTC TC came only from the calibration command. A line figure in V/V, or a box TC divided by twice the nominal, would pass unseen.
      - serious
      - fixed_code measures VREF, box TC and line regulation with .meas at fixed codes, trimmed prints the same at the same codes, and a test holds each pair within 5% at tt. A test compares the ratio choice with a search over all eight codes.
-     - fixed_code bench (part 2); calibration tests (part 3)
+     - benches/fixed_code.sp (part 2) and tests/test_calibration_runs.py (part 3), which holds trimmed against fixed_code at tt at codes 16 and 4 within 5% on VREF, box TC, line regulation and IZTC box TC, and compares the ratio choice with a search over all eight codes at seeds 1, 2, 3 and 6. Seed 2 is a listed miss, avegap:miss:brute_force_seed_2. In the signoff run the tt calibration chose codes 16 and 4, and trimmed and fixed_code read 3.3238 and 3.3244 ppm/C, 0.0060572 mV/V each, and 30.922 and 30.917 ppm/C
    * - 5
      - With R2 in plain rppd, IZTC = VREF/R2 drifts by about -180 ppm/C once VREF is flat, so it is not a zero-TC current.
      - serious
      - R2 is rppd with a series rhigh part of about 7%, sized from the kit's tc1 values so that R2 has no first-order TC.
-     - avegap.sizing sets the rhigh fraction (0.0688) from the kit's tc1 values, and benches/fixed_code.sp measures the box TC of the IZTC pin current, 23 to 38 ppm/C at the mid codes (part 2). The trimmed bench and the iztc_tc row (part 3) are still pending
+     - avegap.sizing sets the rhigh fraction (0.0688) from the kit's tc1 values, and benches/fixed_code.sp measures the box TC of the IZTC pin current, 23 to 38 ppm/C at the mid codes (part 2). After calibration the iztc_tc row reads 24.4 to 37.4 ppm/C over the three corners (30.9 at tt), met on the schematic (part 3)
    * - 6
      - The sourcing outputs of the bias bank pass two mirrors. At 450 um2 NMOS and 180 um2 PMOS their 3 sigma is the whole 2% limit.
      - serious
@@ -58,7 +58,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - A ratio trim range of 12% covers only about 2.3 sigma of the npn spread, so about half of all 40-sample draws hold a sample past an end code.
      - minor
      - The range is 16%, about 3 sigma of all linear errors, with a step of about 4.6%, and the box is then about 31 ppm/C.
-     - tc_mc (part 3)
+     - avegap.sizing sets a range of +-15.1% (three sigma of the npn and op-amp errors plus the npn corner shift) with a step of 4.314%, and places the nominal design on code 4 (part 3). tc_mc is met on the schematic: the 40 samples calibrate to a median box of 14.2 ppm/C and a highest of 33.6 ppm/C, and one sample ends at an end code
    * - 10
      - The clamped settling times and kick_gate_v are correctly near zero, and signoff refuses a figure that seems to lack its unit's prefix.
      - minor
@@ -97,7 +97,7 @@ A second reading of the plan and the specification found the three cases below. 
      - Only the calibration command reports iztc_tc_ppm, and no second simulation checks it. A routine that takes IZTC as VREF over a constant R2 prints about 31 ppm/C even when the rhigh part of R2 is missing and the real current drifts by about -180 ppm/C.
      - serious
      - fixed_code also measures the box TC of the current through the IZTC pin, and a test holds trimmed's iztc_tc_ppm within 5% of it at the same codes.
-     - not built yet: fixed_code (part 2) and trimmed (part 3), pending row avegap:stretch:iztc_tc
+     - benches/fixed_code.sp measures the box TC of the IZTC pin current (part 2), and tests/test_calibration_runs.py holds trimmed's iztc_tc_ppm within 5% of it at the same codes (part 3)
 
 Layout probe of the npn array
 -----------------------------

@@ -157,3 +157,38 @@ def test_nominal_design_calibrates_to_its_own_code(tmp_path):
           f"best continuous {boxes[best]:.2f} ppm/C with the bottom of R0 {best:+.2f} um longer")
     assert result.ratio_code == targets.nominal_ratio
     assert chosen - boxes[best] <= 5
+
+
+def test_broken_chip_prints_its_figures_and_exits_0(tmp_path, capsys):
+    # R2 drawn 30% long below tap 0: every tap reads high, and the routine
+    # ends at magnitude code 0 with notes instead of stopping
+    text = netlist().read_text()
+    pattern = re.compile(r"^(XRB tap0 mid VSS rppd w=1e-6 l=)(\S+)(e-6 .*)$", re.M)
+    match = pattern.search(text)
+    assert match, "the bottom resistor of the magnitude ladder is not in the netlist"
+    broken = tmp_path / "broken.spice"
+    broken.write_text(pattern.sub(lambda found: f"{found.group(1)}{float(found.group(2)) * 1.3:.2f}{found.group(3)}", text))
+
+    code = calibrate.main(["--header", str(header(tmp_path)), "--netlist", str(broken), "--folder", str(tmp_path / "run")])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert "note: magnitude code 0 is at an end of its range" in out
+    assert "lies outside 0.8 V +-20%" in out
+    assert re.search(r"^tc_ppm = \S+$", out, re.M) and re.search(r"^magnitude_code = 0$", out, re.M)
+
+
+def test_failed_simulation_exits_1(tmp_path, capsys):
+    stand_in = tmp_path / "other.spice"
+    stand_in.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    code = calibrate.main(["--header", str(header(tmp_path)), "--netlist", str(stand_in), "--folder", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 1
+    assert "error: ngspice" in err
+
+    code = calibrate.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(stand_in)])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 1
+    assert "none.spice does not exist" in err
