@@ -15,13 +15,13 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (sizing, three array layouts and all netlists)
+   * - ``make all`` (sizing, trim ladder views, three array layouts and all netlists)
      - none set
-     - 8 s
-     - same run
-   * - Unit tests (143 tests, among them 20 parallel builds and 5 builds in patched copies)
+     - 11 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the trim ladders were added
+   * - Unit tests (183 tests and 2 listed misses, among them the calibration sessions)
      - none set
-     - 15 s
+     - 112 s
      - same run
    * - Own layout checks (``make checks``, three array layouts)
      - none set
@@ -101,7 +101,7 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 56 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, with the nx4 array and the guard-ring check
+     - 590 s, of which 461 s for ``make signoff`` on both configurations
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the trim ladders were added. The bandgap_ref run took 22 minutes of CPU time when run alone, so expect about 12 to 25 minutes for it on 2 cores
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
