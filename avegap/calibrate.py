@@ -237,7 +237,14 @@ class Session:
                                         env=environment)
         self.lines = queue.Queue()
         threading.Thread(target=self.pump, daemon=True).start()
-        self.run(["set wr_vecnames", "set wr_singlescale"])
+
+        # Stop ngspice here when the deck does not load, since no with block
+        # will close a session that was never returned
+        try:
+            self.run(["set wr_vecnames", "set wr_singlescale"])
+        except SimulationError:
+            self.close()
+            raise
 
     def pump(self):
         for line in self.process.stdout:
