@@ -514,7 +514,7 @@ def main(argv=None):
                 magnitude, ratio = calibration.magnitude_code, calibration.ratio_code
             print(f"measuring at magnitude {magnitude} and ratio {ratio}, -40 C to 125 C and 3.0 V to 3.6 V", flush=True)
             figures = measure(session, magnitude, ratio)
-    except (SimulationError, ReadingError, ValueError) as error:
+    except (SimulationError, ReadingError, sizing.KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(report(calibration, figures, magnitude, ratio))

@@ -192,3 +192,13 @@ def test_failed_simulation_exits_1(tmp_path, capsys):
     print(err)
     assert code == 1
     assert "none.spice does not exist" in err
+
+
+def test_missing_kit_exits_1(tmp_path, monkeypatch, capsys):
+    path = header(tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    code = calibrate.main(["--header", str(path), "--netlist", str(netlist()), "--folder", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    print(err)
+    assert code == 1
+    assert "PDK_ROOT is not set" in err
