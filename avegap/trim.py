@@ -91,7 +91,7 @@ def main(argv=None):
         print(f"error: {path}: {error}", file=sys.stderr)
         return 1
 
-    worst = min(range(len(magnitude)), key=lambda index: -abs(magnitude[index]))
+    worst = max(range(len(magnitude)), key=lambda index: abs(magnitude[index]))
     print(f"magnitude steps: mean {(taps[-1] - taps[0]) / 31 * 1e3:.4f} mV, worst from code {worst} to {worst + 1}")
     print(f"ratio steps of V(85 C) - V(27 C): mean {(drifts[-1] - drifts[0]) / 7 * 1e3:.4f} mV")
     print(f"magnitude_dnl_lsb = {min(magnitude):.6g}")

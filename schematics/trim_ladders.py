@@ -125,7 +125,7 @@ RATIO_PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TOP", "iopin"), ("SENSE", "
                ("D2", "ipin"), ("D1", "ipin"), ("D0", "ipin")]
 
 
-def symbol(name, port_list):
+def symbol(port_list):
     """A box symbol with the supply and ladder pins on the left and the code bits on the right."""
     left = [port for port in port_list if not port[0].startswith("D")]
     right = [port for port in port_list if port[0].startswith("D")]
@@ -172,8 +172,8 @@ def main(argv=None):
     files = {
         "trim_magnitude.sch": magnitude_sheet(magnitude, source),
         "trim_ratio.sch": ratio_sheet(ratio, source),
-        "trim_magnitude.sym": symbol("trim_magnitude", MAGNITUDE_PORTS),
-        "trim_ratio.sym": symbol("trim_ratio", RATIO_PORTS),
+        "trim_magnitude.sym": symbol(MAGNITUDE_PORTS),
+        "trim_ratio.sym": symbol(RATIO_PORTS),
     }
     for name, text in files.items():
         (out / name).write_text(text)
