@@ -7,12 +7,15 @@ CASES := $(wildcard tests/cases/*.toml)
 CELLS := $(basename $(notdir $(CASES)))
 GDS := $(CELLS:%=build/gds/%.gds)
 NPN_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(wildcard tests/cases/npn_array_*.toml))
+MOS_CASES := $(shell grep -l '^primitive = "mos_' tests/cases/*.toml)
+MOS_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(MOS_CASES))
 SCHEMATICS := build/netlists/bandgap_ref.spice
 SOURCES := $(shell find avegap -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/bandgap_ref.toml
 XSCHEMRC := schematics/xschemrc
 TRIM_VIEWS := $(foreach cell,trim_magnitude trim_ratio,$(foreach kind,sch sym,build/schematics/$(cell).$(kind)))
 NPN_GDS := $(filter build/gds/npn_array_%,$(GDS))
+MOS_GDS := $(MOS_CASES:tests/cases/%.toml=build/gds/%.gds)
 SHOW_PENDING ?= yes
 
 .PHONY: all gds netlists sizing trim test unit checks signoff clean
@@ -21,7 +24,7 @@ all: sizing trim gds netlists
 
 gds: $(GDS)
 
-netlists: $(NPN_NETLISTS) $(SCHEMATICS)
+netlists: $(NPN_NETLISTS) $(MOS_NETLISTS) $(SCHEMATICS)
 
 sizing: build/sizing/bandgap_ref_sizing.toml
 
@@ -57,6 +60,11 @@ build/netlists/npn_array_%.spice: tests/cases/npn_array_%.toml schematics/npn_ar
 	@mkdir -p $(@D)
 	$(PYTHON) schematics/npn_array.py $< > $@
 
+# Mirror and pair netlists, typed out from the same case files
+$(MOS_NETLISTS): build/netlists/%.spice: tests/cases/%.toml schematics/mos_array.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) schematics/mos_array.py $< > $@
+
 # Build, unit tests, own checks and sign-off, each timed
 test:
 	@status=0; for part in all unit checks signoff; do \
@@ -73,6 +81,7 @@ unit:
 checks: gds
 	$(PYTHON) -m avegap.checks guard-rings $(GDS)
 	$(PYTHON) -m avegap.checks npn-array $(NPN_GDS)
+	$(PYTHON) -m avegap.checks mos-array $(MOS_GDS)
 
 # Sign off every configuration, then show what stays open. .ci/run sets
 # SHOW_PENDING=no and prints the list itself at its end.

@@ -10,7 +10,7 @@ import klayout.db as db
 from avegap import route, tech as kit
 
 # Ring kind and net for each kind of matched device
-RING_OF = {"npn": ("p", "VSS")}
+RING_OF = {"npn": ("p", "VSS"), "nmos": ("p", "VSS"), "pmos": ("n", "VDD")}
 RING_NAMES = {"p": "p+", "n": "n-well"}
 
 TERMINALS = ("C", "B", "E")
@@ -254,6 +254,135 @@ def check_npn_array(path, schematic, tech):
     return {"units": len(groups), "offset": offset, "window": (width, length)}, [f"{path}: {text}" for text in problems]
 
 
+# MOS groups
+
+MOS_LINE = re.compile(r"X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) w=(\S+) l=(\S+)")
+
+
+def mos_channels(flat):
+    """Gate areas of every MOS device: GatPoly over Activ, outside any npn13G2."""
+    return (flat("GatPoly.drawing") & flat("Activ.drawing")) - flat("TRANS.drawing")
+
+
+def schematic_mos(path):
+    """Gate net, finger count and finger size of each group of a typed-out MOS netlist, and its dummy count."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the schematic: {error.strerror}") from None
+    groups, dummies = {}, 0
+    for line in lines:
+        if "sg13_hv_" not in line:
+            continue
+        match = MOS_LINE.fullmatch(line.strip())
+        if not match:
+            raise CheckError(f"{path}: cannot read the line {line.strip()!r}")
+        drain, gate, source = match.group(1, 2, 3)
+        size = (spice_number(match.group(6), path) * 1e6, spice_number(match.group(7), path) * 1e6)
+        if drain == gate == source:
+            dummies += 1
+            continue
+        group = groups.setdefault(drain, {"gate": gate, "source": source, "count": 0, "size": size})
+        if (group["gate"], group["source"], group["size"]) != (gate, source, size):
+            raise CheckError(f"{path}: the fingers on {drain} differ in gate, source or size")
+        group["count"] += 1
+    if len(groups) != 2:
+        raise CheckError(f"{path}: holds {len(groups)} MOS groups, not two")
+    return groups, dummies
+
+
+def piece_net(nets, piece):
+    """The one traced net whose contacts land on a diffusion or poly piece, or None."""
+    found = [name for name, net in nets.items() if not net["Cont"].interacting(db.Region(piece)).is_empty()]
+    return found[0] if len(found) == 1 else None if not found else "+".join(sorted(found))
+
+
+def mos_fingers(path, groups, tech):
+    """Every MOS finger with its gate, source and drain nets, traced from the ports through the drawn wiring."""
+    layout, cell = read_layout(path)
+    flat = Flat(layout, cell, tech)
+    names = sorted({name for group in groups.values() for name in (group["gate"], group["source"])} | set(groups))
+    nets = {name: port_net(flat, name, path) for name in names}
+    channels = mos_channels(flat)
+    if channels.is_empty():
+        raise CheckError(f"{path}: no MOS device")
+    poly = flat("GatPoly.drawing")
+    diffusion = flat("Activ.drawing") - poly
+    fingers = []
+    for channel in channels.each():
+        box = channel.bbox()
+        gate = piece_net(nets, next(poly.interacting(db.Region(channel)).each()))
+        sides = [piece_net(nets, piece) for piece in diffusion.interacting(db.Region(box.enlarged(1, 0))).each()]
+        fingers.append({"box": box, "gate": gate, "sides": sorted(side or "none" for side in sides)})
+    return layout, fingers
+
+
+def check_mos_array(path, schematic, tech):
+    """The drawn MOS array against its schematic: fingers per group, finger size, dummies and common centroid."""
+    groups, dummies = schematic_mos(schematic)
+    layout, fingers = mos_fingers(path, groups, tech)
+    source = next(iter(groups.values()))["source"]
+    problems = []
+    sums = {name: [0.0, 0.0, 0.0] for name in groups}
+    drawn_dummies = 0
+    rows = {}
+    for finger in fingers:
+        box = finger["box"]
+        centre = box.center().to_dtype(layout.dbu)
+        where = f"the finger at {centre.x:.2f}, {centre.y:.2f} um"
+        rows.setdefault(box.bottom, []).append((box.left, finger))
+
+        # Group from the drain side, checked against the gate
+        if finger["gate"] == source and finger["sides"] == [source, source]:
+            finger["group"] = "dummy"
+            drawn_dummies += 1
+            continue
+        drains = [side for side in finger["sides"] if side in groups]
+        if len(finger["sides"]) != 2 or len(drains) != 1 or source not in finger["sides"]:
+            problems.append(f"{where} joins {', '.join(finger['sides'])} on its diffusion")
+            continue
+        group = groups[drains[0]]
+        if finger["gate"] != group["gate"]:
+            problems.append(f"{where} has its drain on {drains[0]} and its gate on {finger['gate']}, not {group['gate']}")
+            continue
+        finger["group"] = drains[0]
+        width, length = box.height() * layout.dbu, box.width() * layout.dbu
+        if abs(width - group["size"][0]) > 1e-6 or abs(length - group["size"][1]) > 1e-6:
+            problems.append(f"{where} is {width:.3f} by {length:.3f} um, the schematic {group['size'][0]:.3f} "
+                            f"by {group['size'][1]:.3f} um")
+        area = box.area()
+        total = sums[drains[0]]
+        total[0] += area * box.center().x
+        total[1] += area * box.center().y
+        total[2] += area
+
+    # Counts as the schematic has them
+    for name, group in groups.items():
+        drawn = sum(1 for finger in fingers if finger.get("group") == name)
+        if drawn != group["count"]:
+            problems.append(f"{name} has {drawn} fingers drawn and {group['count']} in the schematic")
+    if drawn_dummies != dummies:
+        problems.append(f"{drawn_dummies} dummy fingers are drawn and {dummies} in the schematic")
+
+    # A dummy at both ends of every row
+    for bottom, row in sorted(rows.items()):
+        row.sort(key=lambda item: item[0])
+        if row[0][1].get("group") != "dummy" or row[-1][1].get("group") != "dummy":
+            problems.append(f"the row at {bottom * layout.dbu:.2f} um does not end in a dummy on both sides")
+
+    # Common centroid of the two groups
+    offset = None
+    if all(total[2] > 0 for total in sums.values()):
+        centres = [db.DPoint(x / area * layout.dbu, y / area * layout.dbu) for x, y, area in sums.values()]
+        offset = centres[0].distance(centres[1])
+        if offset > tech.grid:
+            problems.append(f"the channel centroids of {' and '.join(sums)} are {offset * 1000:.1f} nm apart")
+    figures = {"fingers": {name: group["count"] for name, group in groups.items()}, "dummies": drawn_dummies,
+               "rows": len(rows), "offset": offset}
+    return figures, [f"{path}: {text}" for text in problems]
+
+
 # Guard rings
 
 def matched_groups(flat, path):
@@ -262,6 +391,10 @@ def matched_groups(flat, path):
     units = [polygon for polygon, _ in npn_units(flat, path)]
     if units:
         groups["npn"] = db.Region(units)
+    channels = mos_channels(flat)
+    for kind, region in (("nmos", channels - flat("NWell.drawing")), ("pmos", channels & flat("NWell.drawing"))):
+        if not region.is_empty():
+            groups[kind] = region
     return groups
 
 
@@ -341,16 +474,17 @@ def check_guard_rings(path, tech):
         if faults[-1]:
             problems += [f"{where}: its {ring} ring {text}" for text in faults[0]]
         else:
-            found.append(f"{device} group of {devices.count()} in a {ring} ring tied to {net_name}")
+            article = "an" if ring.startswith("n") else "a"
+            found.append(f"{device} group of {devices.count()} in {article} {ring} ring tied to {net_name}")
     return found, problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check built layouts beyond DRC and LVS.")
-    parser.add_argument("check", choices=["guard-rings", "npn-array"])
+    parser.add_argument("check", choices=["guard-rings", "npn-array", "mos-array"])
     parser.add_argument("layouts", nargs="+", help="GDS files, one cell each")
     parser.add_argument("--schematics", default="schematics",
-                        help="folder of the typed-out netlists, CELL.spice (npn-array)")
+                        help="folder of the typed-out netlists, CELL.spice (npn-array, mos-array)")
     args = parser.parse_args(argv)
 
     try:
@@ -364,6 +498,13 @@ def main(argv=None):
             if args.check == "guard-rings":
                 found, problems = check_guard_rings(path, tech)
                 summary = "; ".join(found)
+            elif args.check == "mos-array":
+                schematic = Path(args.schematics) / (Path(path).stem + ".spice")
+                figures, problems = check_mos_array(path, schematic, tech)
+                counts = " and ".join(f"{count} on {name}" for name, count in figures["fingers"].items())
+                summary = (f"fingers {counts} and {figures['dummies']} dummies in {figures['rows']} rows, traced "
+                           f"from the ports, centroids {figures['offset'] * 1000:.1f} nm apart"
+                           if figures["offset"] is not None else f"fingers {counts} traced")
             else:
                 schematic = Path(args.schematics) / (Path(path).stem + ".spice")
                 figures, problems = check_npn_array(path, schematic, tech)

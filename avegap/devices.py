@@ -10,7 +10,7 @@ import tempfile
 import klayout.db as db
 
 from avegap import route
-from avegap.tech import KitError
+from avegap.tech import KIT, KitError
 
 PCELL_LIBRARY = "SG13_dev"
 
@@ -81,12 +81,15 @@ def ring_sides(outer, width):
     ]
 
 
-def contact_row(tech, box, pitch, size):
-    """Contacts centred along the long axis of a ring side."""
+def contact_row(tech, box, pitch, size, clear=0.0):
+    """Contacts centred along the long axis of a ring side, at least clear from its ends."""
     along_x = box.width() >= box.height()
     length = box.width() if along_x else box.height()
     count = int((length - size) / pitch + 1e-6) + 1
     start = tech.snap((length - (count - 1) * pitch - size) / 2, up=False)
+    if start < clear - 1e-9:
+        count -= 1
+        start = tech.snap((length - (count - 1) * pitch - size) / 2, up=False)
     across = tech.snap(((box.height() if along_x else box.width()) - size) / 2, up=False)
     for index in range(count):
         offset = start + index * pitch
@@ -94,6 +97,36 @@ def contact_row(tech, box, pitch, size):
             yield db.DBox(box.left + offset, box.bottom + across, box.left + offset + size, box.bottom + across + size)
         else:
             yield db.DBox(box.left + across, box.bottom + offset, box.left + across + size, box.bottom + offset + size)
+
+
+def tie_margin(tech, kind):
+    """Implant or well margin around the Activ of a tie: pSD for p, NWell for n."""
+    if kind == "p":
+        return "pSD.drawing", tech.snap(max(tech.rule("pSD_c1"), 0.1))
+    return "NWell.drawing", tech.snap(max(tech.rule("NW_e"), tech.rule("NW_e1")))
+
+
+def tap_row(cell, tech, box, kind, contacts=None, implant=True):
+    """A straight substrate (p) or well (n) tie: Activ, Metal1, one row of contacts and its implant or well.
+
+    The contacts fill the row's long axis, or the part of it that contacts gives.
+    """
+    require_kit(tech)
+    if kind not in ("p", "n"):
+        raise ValueError(f"a tap row is p or n, not {kind!r}")
+    size = tech.rule("Cnt_a")
+    if min(box.width(), box.height()) < size + 2 * tech.rule("Cnt_c"):
+        raise KitError(f"a tap row {min(box.width(), box.height()):.3f} um wide holds no contact")
+    pitch = size + max(tech.rule("Cnt_b1"), tech.rule("Cnt_b"))
+    route.shape(cell, tech, "Activ.drawing", box)
+    route.shape(cell, tech, "Metal1.drawing", box)
+    rows = contact_row(tech, box, pitch, size, tech.rule("Cnt_c")) if contacts is None else contact_row(tech, contacts, pitch, size)
+    for contact in rows:
+        route.shape(cell, tech, "Cont.drawing", contact)
+    if implant:
+        layer, margin = tie_margin(tech, kind)
+        route.shape(cell, tech, layer, box.enlarged(margin, margin))
+    return box
 
 
 def guard_ring(cell, tech, hole, net, kind="p", width=None):
@@ -112,31 +145,171 @@ def guard_ring(cell, tech, hole, net, kind="p", width=None):
         raise KitError(f"a ring {width} um wide holds no contact")
     pitch = contact + max(tech.rule("Cnt_b1"), tech.rule("Cnt_b"))
 
+    # Four tap rows, the two long ones across the full width
     outer = db.DBox(hole.left - width, hole.bottom - width, hole.right + width, hole.top + width)
     sides = ring_sides(outer, width)
     for side in sides:
-        route.shape(cell, tech, "Activ.drawing", side)
-        route.shape(cell, tech, "Metal1.drawing", side)
-
-    # Contacts on the two long sides, then between them
-    for side in sides:
         if side.width() >= side.height():
-            boxes = contact_row(tech, side, pitch, contact)
+            tap_row(cell, tech, side, kind, implant=False)
         else:
             trimmed = db.DBox(side.left, side.bottom + pitch - contact, side.right, side.top - pitch + contact)
-            boxes = contact_row(tech, trimmed, pitch, contact)
-        for box in boxes:
-            route.shape(cell, tech, "Cont.drawing", box)
+            tap_row(cell, tech, side, kind, contacts=trimmed, implant=False)
 
     # Implant or well around the Activ
-    if kind == "p":
-        margin = tech.snap(max(tech.rule("pSD_c1"), 0.1))
-        implant = "pSD.drawing"
-    else:
-        margin = tech.snap(max(tech.rule("NW_e"), tech.rule("NW_e1")))
-        implant = "NWell.drawing"
+    implant, margin = tie_margin(tech, kind)
     for side in ring_sides(outer.enlarged(margin, margin), width + 2 * margin):
         route.shape(cell, tech, implant, side)
 
     port = route.pin(cell, tech, route.Port(net, "Metal1", sides[0]))
     return Ring(hole, outer, port)
+
+
+# Thick-oxide MOS devices
+
+MOS_MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+MIN_FINGER = 0.3
+FINGER_GRID = 0.01
+HEAD_GAP = 0.1
+
+
+@dataclasses.dataclass
+class Mos:
+    """One multi-finger device as drawn: its Activ, gate fingers, S/D strips and gate heads, in um.
+
+    strips[i] is the Metal1 over the diffusion left of finger i; the last one is
+    right of the last finger. heads[i] maps "bottom" or "top" to the Metal1 pad
+    over that finger's gate contact.
+    """
+
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    activ: db.DBox
+    gates: list
+    strips: list
+    heads: list
+
+    @property
+    def model(self):
+        return MOS_MODELS[self.kind]
+
+
+def on_grid(value, grid):
+    return abs(round(value / grid) * grid - value) < 1e-9
+
+
+def check_length(name, value, least=None):
+    """Refuse a finger width or length off the project's grid, or under a least value."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} must be a length in um, not {value!r}")
+    if least is not None and value < least - 1e-9:
+        raise ValueError(f"{name} must be at least {least:g} um, not {value:g}")
+    if not on_grid(value, FINGER_GRID):
+        raise ValueError(f"{name} must lie on the {FINGER_GRID * 1000:.0f} nm grid, not {value:g}")
+
+
+def check_fingers(value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {value!r}")
+
+
+def require_kit(tech):
+    """Refuse a kit other than the one whose layers and devices the generators draw."""
+    if tech.kit != KIT:
+        raise KitError(f"the generators draw for {KIT}, not {tech.kit}")
+
+
+def check_mos(tech, kind, w, l, fingers):
+    """Refuse a device that the kit's rules or the project's finger rules do not allow, naming the parameter."""
+    require_kit(tech)
+    if kind not in MOS_MODELS:
+        raise ValueError(f"kind must be n or p, not {kind!r}")
+    check_length("w", w, MIN_FINGER)
+    check_length("l", l, tech.rule("Gat_a3" if kind == "n" else "Gat_a4"))
+    check_fingers(fingers)
+
+
+def mos(cell, tech, kind, w, l, fingers, origin=(0.0, 0.0), gate_ends=("bottom",), well=True):
+    """An sg13_hv_nmos or sg13_hv_pmos with fingers of width w and length l, lower left Activ corner at origin.
+
+    Every diffusion strip gets a column of contacts under its own Metal1, and
+    each finger a contacted poly head at the ends that gate_ends names. The
+    thick-oxide marker, the pSD of a PMOS and, where well is set, its NWell are
+    drawn around the device alone.
+    """
+    check_mos(tech, kind, w, l, fingers)
+    ends = tuple(gate_ends)
+    if not ends or any(end not in ("bottom", "top") for end in ends):
+        raise ValueError(f"gate_ends must name bottom, top or both, not {gate_ends!r}")
+    contact = tech.rule("Cnt_a")
+    activ_enclosure = tech.rule("Cnt_c")
+    to_gate = tech.rule("Cnt_f")
+    spacing = tech.rule("Cnt_b")
+    metal_cap = tech.rule("M1_c1")
+    x0, y0 = origin
+
+    # Strips between fingers hold one contact column each
+    end_strip = activ_enclosure + contact + to_gate
+    inner_strip = contact + 2 * to_gate
+    pitch = l + inner_strip
+    length = 2 * end_strip + fingers * l + (fingers - 1) * inner_strip
+    activ = db.DBox(x0, y0, x0 + length, y0 + w)
+    route.shape(cell, tech, "Activ.drawing", activ)
+
+    # Contact columns, centred across the finger width
+    count = int((w - 2 * activ_enclosure - contact) / (contact + spacing) + 1e-6) + 1
+    first = y0 + tech.snap((w - (count - 1) * (contact + spacing) - contact) / 2, up=False)
+    half = contact / 2 + metal_cap
+    strips = []
+    for index in range(fingers + 1):
+        if index == 0:
+            centre = x0 + activ_enclosure + contact / 2
+        elif index == fingers:
+            centre = x0 + length - activ_enclosure - contact / 2
+        else:
+            centre = x0 + end_strip + index * l + (index - 1) * inner_strip + to_gate + contact / 2
+        centre = round(centre, 6)
+        for row in range(count):
+            bottom = first + row * (contact + spacing)
+            route.shape(cell, tech, "Cont.drawing", db.DBox(centre - contact / 2, bottom, centre + contact / 2, bottom + contact))
+        strip = db.DBox(centre - half, first - metal_cap, centre + half,
+                        first + (count - 1) * (contact + spacing) + contact + metal_cap)
+        route.shape(cell, tech, "Metal1.drawing", strip)
+        strips.append(strip)
+
+    # Gate fingers with a contacted head at each named end
+    cap = tech.rule("Gat_c")
+    near = tech.rule("Cnt_e") + HEAD_GAP
+    head_reach = near + contact + tech.rule("Cnt_d")
+    gates, heads = [], []
+    for index in range(fingers):
+        left = x0 + end_strip + index * pitch
+        bottom = y0 - (head_reach if "bottom" in ends else cap)
+        top = y0 + w + (head_reach if "top" in ends else cap)
+        gate = db.DBox(left, bottom, left + l, top)
+        route.shape(cell, tech, "GatPoly.drawing", gate)
+        gates.append(gate)
+        centre = left + l / 2
+        pads = {}
+        for end in ends:
+            if end == "bottom":
+                hole = db.DBox(centre - contact / 2, y0 - near - contact, centre + contact / 2, y0 - near)
+            else:
+                hole = db.DBox(centre - contact / 2, y0 + w + near, centre + contact / 2, y0 + w + near + contact)
+            route.shape(cell, tech, "Cont.drawing", hole)
+            pads[end] = hole.enlarged(metal_cap, metal_cap)
+            route.shape(cell, tech, "Metal1.drawing", pads[end])
+        heads.append(pads)
+
+    # Thick oxide over the channels, and the implant and well of a PMOS
+    oxide = activ.dup()
+    for gate in gates:
+        oxide += gate
+    margin = max(tech.rule("TGO_a"), tech.rule("TGO_c"))
+    route.shape(cell, tech, "ThickGateOx.drawing", oxide.enlarged(margin, margin))
+    if kind == "p":
+        route.shape(cell, tech, "pSD.drawing", activ.enlarged(tech.rule("pSD_c"), tech.rule("pSD_i1")))
+        if well:
+            route.shape(cell, tech, "NWell.drawing", activ.enlarged(tech.rule("NW_c1"), tech.rule("NW_c1")))
+    return Mos(kind, w, l, fingers, activ, gates, strips, heads)

@@ -36,3 +36,31 @@ def test_bad_case_is_refused(tmp_path, table, parameter):
     print(result.stderr)
     assert result.returncode == 1 and result.stdout == ""
     assert result.stderr.startswith(f"error: {path}: ") and parameter in result.stderr
+
+
+MOS_CASES = sorted(path for path in Path("tests/cases").glob("*.toml") if '"mos_' in path.read_text())
+
+
+@pytest.mark.parametrize("case", MOS_CASES, ids=lambda path: path.stem)
+def test_committed_mos_netlist_is_the_generated_one(case):
+    text = subprocess.run([sys.executable, "schematics/mos_array.py", str(case)], check=True,
+                          capture_output=True, text=True).stdout
+    assert Path(f"schematics/{case.stem}.spice").read_text() == text
+
+
+@pytest.mark.parametrize("case", MOS_CASES, ids=lambda path: path.stem)
+def test_one_instance_a_finger_and_no_multiplier(case):
+    lines = Path(f"schematics/{case.stem}.spice").read_text().splitlines()
+    fingers = [line for line in lines if re.match(r"XM\S+ \S+ \S+ S \S+ sg13_hv_[np]mos w=\S+u l=\S+u$", line)]
+    assert len(fingers) == len(lines) - 3
+    assert not any(re.search(r"\b(m|ng)\s*=", line, re.I) for line in lines)
+    assert lines[1].startswith(f".subckt {case.stem} S DA DB G")
+
+
+def test_bad_mos_case_is_refused(tmp_path):
+    path = tmp_path / "nmirror_bad.toml"
+    path.write_text('cell = "nmirror_bad"\nprimitive = "mos_mirror"\n[parameters]\nfingers = 3\n')
+    result = subprocess.run([sys.executable, "schematics/mos_array.py", str(path)], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.startswith(f"error: {path}: fingers must be even")

@@ -26,7 +26,9 @@ class Primitive:
         self.ports.append(port)
         return port
 
+
 def registry():
+    from avegap.primitives.mos_array import MosMirror, MosPair
     from avegap.primitives.npn_array import NpnArray
 
-    return {NpnArray.kind: NpnArray}
+    return {kind.kind: kind for kind in (NpnArray, MosMirror, MosPair)}
