@@ -26,7 +26,7 @@ def centroid_order(a, b):
         raise ValueError(f"{a} and {b} units are both odd, so no order puts their centroids together")
     half_a, half_b = a // 2, b // 2
     total = half_a + half_b
-    places = {math.floor((index + 0.5) * total / half_a) for index in range(half_a)} if half_a else set()
+    places = {math.floor((index + 0.5) * total / half_a - 0.5) for index in range(half_a)} if half_a else set()
     half = "".join("A" if index in places else "B" for index in range(total))
     middle = "A" if a % 2 else "B" if b % 2 else ""
     return half + middle + half[::-1]
