@@ -71,9 +71,15 @@ def main(argv=None):
     for path in args.cases:
         try:
             case = read_case(path)
+        except ValueError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+
+        # Rule values reach the primitive only when it draws
+        try:
             layout, cell, _ = make(case, tech)
         except (ValueError, kit.KitError) as error:
-            print(f"error: {error}", file=sys.stderr)
+            print(f"error: {path}: {error}", file=sys.stderr)
             return 1
         target = out / f"{case['cell']}.gds"
         layout.write(str(target))

@@ -363,3 +363,13 @@ def test_planted_fault_is_caught(tmp_path, patch, check, cell, message):
     result = build_and_check(copy, check, cell)
     assert result.returncode == 1
     assert message in result.stdout
+
+
+def test_build_names_the_file_of_a_short_channel(tmp_path, capsys):
+    path = tmp_path / "nmirror_short.toml"
+    path.write_text('cell = "nmirror_short"\nprimitive = "mos_mirror"\n[parameters]\nl = 0.44\n')
+    assert build.main([str(path), "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert error.strip() == f"error: {path}: l must be at least 0.45 um, not 0.44"
+    assert not (tmp_path / "nmirror_short.gds").exists()
