@@ -2,7 +2,7 @@
 
 avegap is a Python library of layout primitives for IHP SG13G2, written with klayout.db and its own device generators, and the analog blocks that are built from it: a trimmed current-mode (Banba) bandgap reference that gives 0.800 V and a zero-TC current from 3.3 V, and a bias bank with eight cascoded 5 uA outputs. Each block is drawn from source, simulated with the kit's models and judged by the sign-off command.
 
-The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
+The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS. The interdigitated sg13_hv mirrors and differential pairs follow, drawn by the project's own MOS generator inside p+ or n-well rings. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
 
 ## Getting started
 
@@ -32,11 +32,11 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | Module | Contents |
 |---|---|
 | `avegap.tech` | layers from the kit's KLayout layer table (sg13g2.lyp) and rule values from the DRC deck's rule file (sg13g2_tech_default.json) |
-| `avegap.devices` | the npn13G2 unit from the SG13_dev PCell library, and closed p+ or n-well tie rings around any rectangle |
+| `avegap.devices` | the project's own sg13_hv_nmos and sg13_hv_pmos generator, p+ and n+ tap rows, closed p+ or n-well tie rings around any rectangle, and the npn13G2 unit from the SG13_dev PCell library |
 | `avegap.route` | straps, via arrays, via stacks and labelled pins |
 | `avegap.primitives` | the primitives, each a class that draws one cell and reports its ports |
 | `avegap.build` | draws the cells that case files describe |
-| `avegap.checks` | the own layout checks: guard rings, and the npn array's groups, centroid and emitter windows traced from the drawn layout |
+| `avegap.checks` | the own layout checks: guard rings, the npn array's groups, centroid and emitter windows, and the MOS arrays' fingers, dummies and centroids, all traced from the drawn layout |
 | `avegap.sizing` | sizes the reference core from the kit's npn13G2, rppd and rhigh models |
 
 A cell is described by one TOML file in tests/cases, named after the cell:
@@ -96,6 +96,82 @@ The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and pr
 | tt | 1.0238 | 1.0235 | 1.0234 |
 | ss_cold | 1.0127 | 1.0123 | 1.0121 |
 | ff_hot | 1.0407 | 1.0407 | 1.0409 |
+
+## MOS mirrors and differential pairs
+
+The MOS primitives hold two matched sg13_hv devices, A and B, drawn by `avegap.devices.mos` with no kit PCell. Every diffusion strip has its own column of contacts, every finger a contacted poly head at the bottom (the generator also draws the top or both ends), and the device sits in ThickGateOx, with pSD and an NWell around a PMOS. Fingers are at least 0.3 um wide and lie on the 10 nm grid, and the kit's shortest thick-oxide gate (0.45 um NMOS, 0.4 um PMOS) is read from its rule file. A finger width or length past one of these limits, or zero fingers, is refused with a message that names the parameter.
+
+The fingers come in units of two that share a drain strip, so every source strip is shared by neighbouring units. Each row starts and ends with a dummy finger, shorted to S. The units follow a palindrome in every row (ABBA for 1:1, BABBAB for 1:2), so the channel centroids of A and B coincide. Every row holds the same share of each device, and with equal devices the rows alternate (ABBA over BAAB), which also lets a row hold one unit of each (AB over BA). Each row has its source and drain tracks on Metal2 above it and its gate tracks below, and Metal3 trunks on the left carry every net to a port over the top of the ring.
+
+NMOS cells sit in a p+ ring tied to VSS, which is also their body. PMOS cells sit in an n-well ring tied to VDD. A PMOS pair with `body = "source"` is drawn in its own n-well, tied to S by an inner n+ ring, inside the VDD ring and 1.8 um of substrate away from it, as the reference's op-amp input pair needs.
+
+| Port | Metal | Description |
+|---|---|---|
+| S | Metal3 | common source of A and B (the tail of a pair) |
+| DA, DB | Metal3 | drains of A and B |
+| G | Metal3 | common gate of a mirror; a simple mirror ties G to DA outside the cell, so the cell also serves a cascoded mirror |
+| GA, GB | Metal3 | gates of a pair |
+| VSS or VDD | Metal1 | the ring: p+ on VSS around NMOS, n-well on VDD around PMOS |
+
+| Parameter | Values |
+|---|---|
+| device | nmos or pmos |
+| w, l | finger width and length in um |
+| fingers | fingers of A, even |
+| ratio | B over A, whole (mirror only) |
+| rows | rows, which must divide the units of A and B |
+| body | rail or source (pair only; source for PMOS) |
+
+The schematics are typed out by schematics/mos_array.py from the same case files, one sg13_hv instance a finger as extraction gives them, with the dummies shorted to S. These are the cells, from `signoff run signoff/primitives.toml`:
+
+| Cell | Device | A and B | Per device | Rows | Size | Area |
+|---|---|---|---|---|---|---|
+| nmirror_1to1_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.16 um by 7.61 um | 229.52 um2 |
+| nmirror_1to2_a32 | nmos | 4 and 8 fingers, 2 um by 4 um | 32 um2 (A) | 2 | 41.40 um by 13.60 um | 563.04 um2 |
+| nmirror_1to1_a128 | nmos | 8 and 8 fingers, 2 um by 8 um | 128 um2 | 4 | 56.64 um by 25.58 um | 1448.85 um2 |
+| pmirror_1to1_a64 | pmos | 4 and 4 fingers, 2 um by 8 um | 64 um2 | 2 | 57.68 um by 14.64 um | 844.44 um2 |
+| pmirror_1to2_a16 | pmos | 4 and 8 fingers, 2 um by 2 um | 16 um2 (A) | 1 | 40.72 um by 8.65 um | 352.23 um2 |
+| pmirror_1to1_a256 | pmos | 8 and 8 fingers, 4 um by 8 um | 256 um2 | 2 | 91.20 um by 18.64 um | 1699.97 um2 |
+| npair_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.96 um by 8.23 um | 254.80 um2 |
+| npair_a64 | nmos | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 50.96 um by 10.23 um | 521.32 um2 |
+| npair_a128 | nmos | 8 and 8 fingers, 4 um by 4 um | 128 um2 | 2 | 50.96 um by 18.84 um | 960.09 um2 |
+| ppair_a16 | pmos, body VDD | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 32.00 um by 9.27 um | 296.64 um2 |
+| ppair_a64 | pmos, body S | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 59.00 um by 18.27 um | 1077.93 um2 |
+| ppair_a252 | pmos, body S | 8 and 8 fingers, 6.3 um by 5 um | 252 um2 | 2 | 69.00 um by 31.48 um | 2172.12 um2 |
+
+pmirror_1to1_a64 is the size of the reference's distribution mirror (8 um by 8 um a device), and ppair_a252 that of its op-amp input pair. Note that the reference's schematic draws the pair as ten fingers of 5 um, which no common-centroid order of two-finger units can place, so the reference's layout will use the eight fingers of 6.3 um (50.4 um, 0.8% wider) and its schematic must change with it.
+
+### Own check of the MOS arrays
+
+`python3 -m avegap.checks mos-array build/gds/CELL.gds` traces S, the drains and the gates from their port labels through the drawn metal and vias down to the contacts on each diffusion strip and poly head. Each finger's group is the drain net on one side of its channel, and its gate must be that group's gate in the schematic. Fingers whose gate and both strips are on S are dummies. The check then requires the schematic's finger count and finger size for each group, the schematic's number of dummies, a dummy at both ends of every row, and channel centroids of A and B within one grid step (5 nm). LVS sees none of the order, so a mirror whose first two units are exchanged (tests/faults/mirror_units_swapped.patch) passes LVS and fails this check, 4760 nm apart. The guard-ring check finds NMOS and PMOS channels as matched groups too, and holds them to a p+ ring on VSS and an n-well ring on VDD.
+
+### Mirror and pair figures
+
+The mirror bench (benches/mos_mirror.sp) pushes 5 uA into the input of every mirror with G tied to DA, and an ideal source holds the output drain at the input's drain voltage. Both devices then see the same VDS (the headroom below, 0.62 V to 1.32 V), so ratio_error_pct shows the layout and the mismatch rather than channel-length modulation. The pair bench (benches/mos_pair.sp) gives each pair a 10 uA tail, holds both drains on one source (NMOS pairs 0.8 V below VDD, PMOS pairs at 0.3 V) and sweeps V(GA) - V(GB) over +-30 mV with GB at the common mode (VDD/2 for NMOS, 0.6 V for PMOS). The offset is the difference at which the drain currents cross. A pair that does not cross in that range, or whose drains do not carry the tail within 1%, stops the run.
+
+The systematic rows are the project's own: the extracted mirror within 0.2% of its drawn ratio and the extracted pair within 0.1 mV, at every corner, with `parasitics = "rc"` on every MOS cell. The spread over 40 samples is printed by stretch rows. These figures are from `signoff run signoff/primitives.toml` (SIGNOFF PASS), on the extracted cells:
+
+| Cell | Headroom at tt | Error at tt | Worst error, three corners | Sigma, 40 samples | Pelgrom |
+|---|---|---|---|---|---|
+| nmirror_1to1_a16 | 0.741 V | -0.0177% | -0.0194% (ss_cold) | 2.90% | 2.56% |
+| nmirror_1to2_a32 | 0.816 V | +0.0127% | +0.0138% (ss_cold) | 1.08% | 1.16% |
+| nmirror_1to1_a128 | 0.814 V | +3.2e-7% | +3.6e-7% (ss_cold) | 0.754% | 0.662% |
+| pmirror_1to1_a64 | 1.260 V | +4.4e-9% | -3.6e-8% (ff_hot) | 0.245% | 0.291% |
+| pmirror_1to2_a16 | 0.935 V | +0.0062% | +0.0071% (ss_cold) | 0.958% | 0.905% |
+| pmirror_1to1_a256 | 0.953 V | +6.1e-7% | +7.5e-7% (ss_cold) | 0.283% | 0.253% |
+
+| Cell | Offset at tt | Worst offset, three corners | Sigma, 40 samples | Pelgrom |
+|---|---|---|---|---|
+| npair_a16 | -0.0162 mV | -0.0163 mV (ss_cold) | 2.83 mV | 2.48 mV |
+| npair_a64 | -0.0189 mV | -0.0190 mV (ss_cold) | 1.17 mV | 1.24 mV |
+| npair_a128 | +7.8e-7 mV | +8.5e-7 mV (ss_cold) | 0.951 mV | 0.877 mV |
+| ppair_a16 | +0.0176 mV | +0.0179 mV (ss_cold) | 1.61 mV | 1.63 mV |
+| ppair_a64 | +0.0226 mV | +0.0229 mV (ff_hot) | 0.877 mV | 0.812 mV |
+| ppair_a252 | -1.5e-6 mV | -1.8e-6 mV (ss_cold) | 0.395 mV | 0.405 mV |
+
+The cells of one row keep a systematic error of up to 0.02% or 0.023 mV. It comes from the extracted resistance of the source track, which meets its trunk at the left end of the row, so the outer A units and the inner B units see different drops. Cells of two or more rows cancel it, because the second row is reversed.
+
+The Pelgrom column is computed by tests/test_mos_benches.py from the kit's own mismatch parameters (sg13g2_moshv_mismatch.lib: 7 mV um and 0.5% um for sg13_hv_nmos, 4.5 mV um and 0.4% um for sg13_hv_pmos, and 3 nm of width and length a finger) and gm/Id of the first finger of A at the nominal tt point. Each finger's relative current variance is (gm/Id delvto)^2 + factuo^2 + (dw/W)^2 + (dl/L)^2, each device averages its fingers, and the pair's offset divides the current spread by gm/Id. The same test runs the benches over seeds 1 to 40 on the schematic netlists and holds every cell's sigma within 0.7 to 1.4 times the Pelgrom figure, which a factor of 2 either way fails. There the ratios are 0.75 to 1.13. The three lowest, 0.75 to 0.76 for pmirror_1to1_a64, ppair_a16 and ppair_a64, are sampling spread: one run of seeds 1 to 400 through the same functions of the test module, outside CI, gave 0.92 (nmirror_1to1_a128) to 1.03 (npair_a128) for the twelve cells. The stand-in tests also feed both decks with level-1 stub cells of known sizes and gate shifts, and read the ratio error and the offset back with the sign that each order gives.
 
 ## The bandgap reference
 
