@@ -73,7 +73,7 @@ The schematics are typed out by schematics/npn_array.py from the same case files
 
 LVS cannot see where a unit sits, and signoff's LVS compares the npn13G2 emitter count but not the emitter size. `python3 -m avegap.checks npn-array build/gds/npn_array_*.gds` therefore traces the nets from the ports C1, B1, E1 and C2, B2, E2 through the drawn metal and vias and finds the emitter windows and unit contacts that each net reaches. Each unit must be reached by the three ports of exactly one group, the group sizes must match the schematic in schematics/, the area-weighted emitter centroids of the two groups must lie within one grid step (5 nm) of each other, and every unit must hold the schematic's number of emitter windows, each exactly 0.07 um by 0.9 um as the kit's npn13G2 symbol gives it to LVS.
 
-`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (here the nine npn units) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
+`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (the nine npn units, or the NMOS or PMOS channels of a MOS cell) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks, and the MOS arrays' own check below, run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
 
 ### Emitter wiring resistance
 
