@@ -15,15 +15,15 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (sizing, trim ladder views, three array layouts and all netlists)
+   * - ``make all`` (sizing, trim ladder views, fifteen primitive layouts and all netlists)
      - none set
-     - 11 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the trim ladders were added
-   * - Unit tests (183 tests and 2 listed misses, among them the calibration sessions)
+     - 15 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
+   * - Unit tests (344 tests and 2 listed misses, among them the calibration sessions and the 80 mismatch runs of the MOS benches)
      - none set
-     - 112 s
+     - 119 s
      - same run
-   * - Own layout checks (``make checks``, three array layouts)
+   * - Own layout checks (``make checks``, fifteen layouts)
      - none set
      - 1 s
      - same run
@@ -31,18 +31,26 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - under 2 s each
      - 0.9 s for all runs
      - ``signoff run signoff/primitives.toml``, spec check
-   * - DRC, three array cells
+   * - DRC, three array cells and twelve MOS cells
      - under 3 minutes for bandgap_ref
-     - 5 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, with the nx4 array and the guard-ring check
-   * - LVS and extraction, three array cells
+     - 6 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
+   * - LVS and extraction, fifteen cells, the twelve MOS cells with ``parasitics = "rc"``
      - under 3 minutes for bandgap_ref
-     - under 1 s
+     - 1 s and 2 s
      - same run, lvs and pex checks
-   * - Faults (spacing_cut, guard_ring_open)
+   * - mos_mirror and mos_pair, 3 corners and 40 samples, six cells in each deck
+     - under 2 s each
+     - 12 s for the spec check in all, with the npn_array bench
+     - same run, spec check
+   * - Faults (spacing_cut, guard_ring_open, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open)
      - under 10 minutes in all
-     - 7 s
+     - 12 s
      - same run, faults check
+   * - ``signoff run signoff/primitives.toml``
+     - none set
+     - 29 s (1 minute 53 s of CPU time)
+     - the command on its own, after the MOS mirrors and pairs were added
    * - ``python3 -m avegap.sizing`` (17 ngspice runs)
      - none set
      - 3.7 s
@@ -101,7 +109,7 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 590 s, of which 461 s for ``make signoff`` on both configurations
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the trim ladders were added. The bandgap_ref run took 22 minutes of CPU time when run alone, so expect about 12 to 25 minutes for it on 2 cores
+     - 371 s, of which 231 s for ``make signoff`` on both configurations
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added. The bandgap_ref run took 22 minutes of CPU time when run alone after the trim ladders were added, so expect about 12 to 25 minutes for it on 2 cores
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
