@@ -45,10 +45,10 @@ class MosArray(Primitive):
     follow a palindromic order in every row, so the channel centroids of A and
     B coincide. Every row holds the same share of each device; with equal
     devices the rows alternate A and B (cross-coupled), which also balances
-    rows that hold one unit of each. Each row has its
-    source and drain tracks on Metal2 above it and its gate tracks below, and
-    Metal3 trunks in a channel on the left carry each net to a port over the
-    top of the guard ring.
+    rows that hold one unit of each. Each row has its source and drain tracks
+    on Metal2 above it and its gate tracks below, and Metal3 trunks in a
+    channel on the left carry each net to a port over the top of the guard
+    ring.
     """
 
     gate_nets = ()
@@ -84,7 +84,6 @@ class MosArray(Primitive):
                 pattern = pattern.translate(str.maketrans("AB", "BA"))
             self.patterns.append(pattern)
         self.drawn = []
-        self.fingers_of = []
 
     @property
     def rail(self):
@@ -102,8 +101,8 @@ class MosArray(Primitive):
         return ["S", "DA", "DB", *self.gate_nets]
 
     def draw(self, layout, tech):
-        top = layout.create_cell(self.name)
         devices.check_mos(tech, self.polarity, self.w, self.l, self.fingers)
+        top = layout.create_cell(self.name)
         track_nets = ["S", "DA", "DB"]
         gate_nets = list(self.gate_nets)
 
@@ -126,9 +125,8 @@ class MosArray(Primitive):
         content = db.DBox()
         for row, pattern in enumerate(self.patterns):
             origin_y = tech.snap(row * row_pitch)
-            mos, boxes = self.draw_row(top, tech, origin_y, pattern, tracks_local, gates_local, trunks, reach)
-            content += boxes
-        for net, x in trunks.items():
+            content += self.draw_row(top, tech, origin_y, pattern, tracks_local, gates_local, trunks, reach)
+        for x in trunks.values():
             content += db.DBox(x - TRUNK_WIDTH / 2, content.bottom, x + TRUNK_WIDTH / 2, content.top)
 
         # Ring, wells and ports
@@ -179,7 +177,6 @@ class MosArray(Primitive):
                                                          max(strip.right, pad.right), pad.top))
                 route.strap(top, tech, "Metal1", db.DBox(strip.left, pad.bottom, strip.right, strip.top))
                 continue
-            self.fingers_of.append((device, mos.gates[index]))
             track = gate_tracks[self.gate_net(device)]
             centre = pad.center().x
             route.strap(top, tech, "Metal1", db.DBox(pad.left, track - route.pad_size(tech, "Metal1") / 2,
@@ -200,7 +197,7 @@ class MosArray(Primitive):
             boxes += gate
         boxes = boxes.enlarged(max(tech.rule("TGO_a"), tech.rule("TGO_c")), max(tech.rule("TGO_a"), tech.rule("TGO_c")))
         boxes += db.DBox(mos.activ.left, min(gate_tracks.values()) - TRACK_WIDTH, right, max(tracks.values()) + TRACK_WIDTH)
-        return mos, boxes
+        return boxes
 
     @staticmethod
     def rise(top, tech, strip, track):
