@@ -229,7 +229,8 @@ def check_npn_array(path, schematic, tech):
     centroids = emitter_centroids(layout, groups)
     if len(centroids) == 2:
         offset = centroids["1"].distance(centroids["2"])
-        if offset > tech.grid:
+        # Float sums land a few ulps past an exact grid step
+        if offset > tech.grid + 1e-9:
             problems.append(f"the emitter centroids of the groups are {offset * 1000:.1f} nm apart")
     else:
         offset = None
@@ -359,9 +360,9 @@ def check_mos_array(path, schematic, tech):
 
     # Counts as the schematic has them
     for name, group in groups.items():
-        drawn = sum(1 for finger in fingers if finger.get("group") == name)
-        if drawn != group["count"]:
-            problems.append(f"{name} has {drawn} fingers drawn and {group['count']} in the schematic")
+        count = sum(1 for finger in fingers if finger.get("group") == name)
+        if count != group["count"]:
+            problems.append(f"{name} has {count} fingers drawn and {group['count']} in the schematic")
     if drawn_dummies != dummies:
         problems.append(f"{drawn_dummies} dummy fingers are drawn and {dummies} in the schematic")
 
@@ -376,10 +377,11 @@ def check_mos_array(path, schematic, tech):
     if all(total[2] > 0 for total in sums.values()):
         centres = [db.DPoint(x / area * layout.dbu, y / area * layout.dbu) for x, y, area in sums.values()]
         offset = centres[0].distance(centres[1])
-        if offset > tech.grid:
+        # Float sums land a few ulps past an exact grid step
+        if offset > tech.grid + 1e-9:
             problems.append(f"the channel centroids of {' and '.join(sums)} are {offset * 1000:.1f} nm apart")
-    figures = {"fingers": {name: group["count"] for name, group in groups.items()}, "dummies": drawn_dummies,
-               "rows": len(rows), "offset": offset}
+    drawn = {name: sum(1 for finger in fingers if finger.get("group") == name) for name in groups}
+    figures = {"fingers": drawn, "dummies": drawn_dummies, "rows": len(rows), "offset": offset}
     return figures, [f"{path}: {text}" for text in problems]
 
 

@@ -373,3 +373,26 @@ def test_build_names_the_file_of_a_short_channel(tmp_path, capsys):
     print(error)
     assert error.strip() == f"error: {path}: l must be at least 0.45 um, not 0.44"
     assert not (tmp_path / "nmirror_short.gds").exists()
+
+
+@pytest.mark.parametrize("steps, passes", [(1, True), (-1, True), (2, False), (-2, False)])
+def test_centroid_limit_is_one_grid_step(tech, tmp_path, steps, passes):
+    layout, cell, _ = draw(Path("tests/cases/npair_a16.toml"), tech)
+    path = write(layout, tmp_path, "npair_a16")
+    groups, _ = checks.schematic_mos("schematics/npair_a16.spice")
+    _, fingers = checks.mos_fingers(path, groups, tech)
+    channels = db.Region([finger["box"] for finger in fingers if finger["sides"] == ["DA", "S"]])
+    assert channels.count() == 4
+
+    # Move the poly of every A finger sideways by whole grid steps
+    shapes = cell.shapes(layout.layer(*tech.layer("GatPoly.drawing")))
+    shift = db.Trans(round(steps * tech.grid / layout.dbu), 0)
+    for shape in list(shapes.each()):
+        if not channels.interacting(db.Region(shape.polygon)).is_empty():
+            shape.transform(shift)
+    figures, problems = checks.check_mos_array(write(layout, tmp_path, "npair_a16"), "schematics/npair_a16.spice", tech)
+    print(steps, figures, problems)
+    if passes:
+        assert problems == [] and figures["offset"] == pytest.approx(tech.grid)
+    else:
+        assert len(problems) == 1 and "10.0 nm apart" in problems[0]
