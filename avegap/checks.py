@@ -359,10 +359,10 @@ def check_mos_array(path, schematic, tech):
         total[2] += area
 
     # Counts as the schematic has them
+    drawn = {name: sum(1 for finger in fingers if finger.get("group") == name) for name in groups}
     for name, group in groups.items():
-        count = sum(1 for finger in fingers if finger.get("group") == name)
-        if count != group["count"]:
-            problems.append(f"{name} has {count} fingers drawn and {group['count']} in the schematic")
+        if drawn[name] != group["count"]:
+            problems.append(f"{name} has {drawn[name]} fingers drawn and {group['count']} in the schematic")
     if drawn_dummies != dummies:
         problems.append(f"{drawn_dummies} dummy fingers are drawn and {dummies} in the schematic")
 
@@ -380,7 +380,6 @@ def check_mos_array(path, schematic, tech):
         # Float sums land a few ulps past an exact grid step
         if offset > tech.grid + 1e-9:
             problems.append(f"the channel centroids of {' and '.join(sums)} are {offset * 1000:.1f} nm apart")
-    drawn = {name: sum(1 for finger in fingers if finger.get("group") == name) for name in groups}
     figures = {"fingers": drawn, "dummies": drawn_dummies, "rows": len(rows), "offset": offset}
     return figures, [f"{path}: {text}" for text in problems]
 
