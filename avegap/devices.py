@@ -169,7 +169,7 @@ def guard_ring(cell, tech, hole, net, kind="p", width=None):
 MOS_MODELS = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
 MIN_FINGER = 0.3
 FINGER_GRID = 0.01
-HEAD_GAP = 0.1
+HEAD_GAP = 0.15
 
 
 @dataclasses.dataclass
@@ -257,10 +257,14 @@ def mos(cell, tech, kind, w, l, fingers, origin=(0.0, 0.0), gate_ends=("bottom",
     activ = db.DBox(x0, y0, x0 + length, y0 + w)
     route.shape(cell, tech, "Activ.drawing", activ)
 
-    # Contact columns, centred across the finger width
+    # Contact columns, centred across the finger width, under Metal1 of the
+    # kit's least area
     count = int((w - 2 * activ_enclosure - contact) / (contact + spacing) + 1e-6) + 1
     first = y0 + tech.snap((w - (count - 1) * (contact + spacing) - contact) / 2, up=False)
     half = contact / 2 + metal_cap
+    span = (count - 1) * (contact + spacing) + contact + 2 * metal_cap
+    span = max(span, tech.snap(tech.rule("M1_d") / (2 * half)))
+    middle = first + ((count - 1) * (contact + spacing) + contact) / 2
     strips = []
     for index in range(fingers + 1):
         if index == 0:
@@ -273,8 +277,8 @@ def mos(cell, tech, kind, w, l, fingers, origin=(0.0, 0.0), gate_ends=("bottom",
         for row in range(count):
             bottom = first + row * (contact + spacing)
             route.shape(cell, tech, "Cont.drawing", db.DBox(centre - contact / 2, bottom, centre + contact / 2, bottom + contact))
-        strip = db.DBox(centre - half, first - metal_cap, centre + half,
-                        first + (count - 1) * (contact + spacing) + contact + metal_cap)
+        strip = db.DBox(centre - half, tech.snap(middle - span / 2, up=False), centre + half,
+                        tech.snap(middle + span / 2))
         route.shape(cell, tech, "Metal1.drawing", strip)
         strips.append(strip)
 
@@ -298,7 +302,8 @@ def mos(cell, tech, kind, w, l, fingers, origin=(0.0, 0.0), gate_ends=("bottom",
             else:
                 hole = db.DBox(centre - contact / 2, y0 + w + near, centre + contact / 2, y0 + w + near + contact)
             route.shape(cell, tech, "Cont.drawing", hole)
-            pads[end] = hole.enlarged(metal_cap, metal_cap)
+            pad = (route.pad_size(tech, "Metal1") - contact) / 2
+            pads[end] = hole.enlarged(pad, pad)
             route.shape(cell, tech, "Metal1.drawing", pads[end])
         heads.append(pads)
 

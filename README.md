@@ -99,7 +99,7 @@ The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and pr
 
 ## MOS mirrors and differential pairs
 
-The MOS primitives hold two matched sg13_hv devices, A and B, drawn by `avegap.devices.mos` with no kit PCell. Every diffusion strip has its own column of contacts, every finger a contacted poly head at the bottom (the generator also draws the top or both ends), and the device sits in ThickGateOx, with pSD and an NWell around a PMOS. Fingers are at least 0.3 um wide and lie on the 10 nm grid, and the kit's shortest thick-oxide gate (0.45 um NMOS, 0.4 um PMOS) is read from its rule file. A finger width or length past one of these limits, or zero fingers, is refused with a message that names the parameter.
+The MOS primitives hold two matched sg13_hv devices, A and B, drawn by `avegap.devices.mos` with no kit PCell. Every diffusion strip has its own column of contacts, every finger a contacted poly head at the bottom (the generator also draws the top or both ends, which no signed-off cell uses yet), and the device sits in ThickGateOx, with pSD and an NWell around a PMOS. Fingers are at least 0.3 um wide and lie on the 10 nm grid, and the kit's shortest thick-oxide gate (0.45 um NMOS, 0.4 um PMOS) is read from its rule file. A finger width or length past one of these limits, or zero fingers, is refused with a message that names the parameter.
 
 The fingers come in units of two that share a drain strip, so every source strip is shared by neighbouring units. Each row starts and ends with a dummy finger, shorted to S. The units follow a palindrome in every row (ABBA for 1:1, BABBAB for 1:2), so the channel centroids of A and B coincide. Every row holds the same share of each device, and with equal devices the rows alternate (ABBA over BAAB), which also lets a row hold one unit of each (AB over BA). Each row has its source and drain tracks on Metal2 above it and its gate tracks below, and Metal3 trunks on the left carry every net to a port over the top of the ring.
 
@@ -126,18 +126,18 @@ The schematics are typed out by schematics/mos_array.py from the same case files
 
 | Cell | Device | A and B | Per device | Rows | Size | Area |
 |---|---|---|---|---|---|---|
-| nmirror_1to1_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.16 um by 7.61 um | 229.52 um2 |
-| nmirror_1to2_a32 | nmos | 4 and 8 fingers, 2 um by 4 um | 32 um2 (A) | 2 | 41.40 um by 13.60 um | 563.04 um2 |
-| nmirror_1to1_a128 | nmos | 8 and 8 fingers, 2 um by 8 um | 128 um2 | 4 | 56.64 um by 25.58 um | 1448.85 um2 |
-| pmirror_1to1_a64 | pmos | 4 and 4 fingers, 2 um by 8 um | 64 um2 | 2 | 57.68 um by 14.64 um | 844.44 um2 |
-| pmirror_1to2_a16 | pmos | 4 and 8 fingers, 2 um by 2 um | 16 um2 (A) | 1 | 40.72 um by 8.65 um | 352.23 um2 |
-| pmirror_1to1_a256 | pmos | 8 and 8 fingers, 4 um by 8 um | 256 um2 | 2 | 91.20 um by 18.64 um | 1699.97 um2 |
-| npair_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.96 um by 8.23 um | 254.80 um2 |
-| npair_a64 | nmos | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 50.96 um by 10.23 um | 521.32 um2 |
-| npair_a128 | nmos | 8 and 8 fingers, 4 um by 4 um | 128 um2 | 2 | 50.96 um by 18.84 um | 960.09 um2 |
-| ppair_a16 | pmos, body VDD | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 32.00 um by 9.27 um | 296.64 um2 |
-| ppair_a64 | pmos, body S | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 59.00 um by 18.27 um | 1077.93 um2 |
-| ppair_a252 | pmos, body S | 8 and 8 fingers, 6.3 um by 5 um | 252 um2 | 2 | 69.00 um by 31.48 um | 2172.12 um2 |
+| nmirror_1to1_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.16 um by 7.68 um | 231.63 um2 |
+| nmirror_1to2_a32 | nmos | 4 and 8 fingers, 2 um by 4 um | 32 um2 (A) | 2 | 41.40 um by 13.74 um | 568.84 um2 |
+| nmirror_1to1_a128 | nmos | 8 and 8 fingers, 2 um by 8 um | 128 um2 | 4 | 56.64 um by 25.86 um | 1464.71 um2 |
+| pmirror_1to1_a64 | pmos | 4 and 4 fingers, 2 um by 8 um | 64 um2 | 2 | 57.68 um by 14.78 um | 852.51 um2 |
+| pmirror_1to2_a16 | pmos | 4 and 8 fingers, 2 um by 2 um | 16 um2 (A) | 1 | 40.72 um by 8.72 um | 355.08 um2 |
+| pmirror_1to1_a256 | pmos | 8 and 8 fingers, 4 um by 8 um | 256 um2 | 2 | 91.20 um by 18.78 um | 1712.74 um2 |
+| npair_a16 | nmos | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 30.96 um by 8.30 um | 256.97 um2 |
+| npair_a64 | nmos | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 50.96 um by 10.30 um | 524.89 um2 |
+| npair_a128 | nmos | 8 and 8 fingers, 4 um by 4 um | 128 um2 | 2 | 50.96 um by 18.98 um | 967.22 um2 |
+| ppair_a16 | pmos, body VDD | 4 and 4 fingers, 2 um by 2 um | 16 um2 | 1 | 32.00 um by 9.34 um | 298.88 um2 |
+| ppair_a64 | pmos, body S | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 59.00 um by 18.34 um | 1082.06 um2 |
+| ppair_a252 | pmos, body S | 8 and 8 fingers, 6.3 um by 5 um | 252 um2 | 2 | 69.00 um by 31.62 um | 2181.78 um2 |
 
 pmirror_1to1_a64 is the size of the reference's distribution mirror (8 um by 8 um a device), and ppair_a252 that of its op-amp input pair. Note that the reference's schematic draws the pair as ten fingers of 5 um, which no common-centroid order of two-finger units can place, so the reference's layout will use the eight fingers of 6.3 um (50.4 um, 0.8% wider) and its schematic must change with it.
 
@@ -154,20 +154,20 @@ The systematic rows are the project's own: the extracted mirror within 0.2% of i
 | Cell | Headroom at tt | Error at tt | Worst error, three corners | Sigma, 40 samples | Pelgrom |
 |---|---|---|---|---|---|
 | nmirror_1to1_a16 | 0.741 V | -0.0177% | -0.0194% (ss_cold) | 2.90% | 2.56% |
-| nmirror_1to2_a32 | 0.816 V | +0.0127% | +0.0138% (ss_cold) | 1.08% | 1.16% |
-| nmirror_1to1_a128 | 0.814 V | +3.2e-7% | +3.6e-7% (ss_cold) | 0.754% | 0.662% |
-| pmirror_1to1_a64 | 1.260 V | +4.4e-9% | -3.6e-8% (ff_hot) | 0.245% | 0.291% |
+| nmirror_1to2_a32 | 0.816 V | +0.0127% | +0.0138% (ss_cold) | 1.15% | 1.16% |
+| nmirror_1to1_a128 | 0.814 V | +3.3e-7% | +3.7e-7% (ss_cold) | 0.572% | 0.662% |
+| pmirror_1to1_a64 | 1.260 V | +3.6e-8% | -6.7e-8% (ff_hot) | 0.246% | 0.291% |
 | pmirror_1to2_a16 | 0.935 V | +0.0062% | +0.0071% (ss_cold) | 0.958% | 0.905% |
-| pmirror_1to1_a256 | 0.953 V | +6.1e-7% | +7.5e-7% (ss_cold) | 0.283% | 0.253% |
+| pmirror_1to1_a256 | 0.953 V | +5.3e-7% | +7.4e-7% (ss_cold) | 0.282% | 0.253% |
 
 | Cell | Offset at tt | Worst offset, three corners | Sigma, 40 samples | Pelgrom |
 |---|---|---|---|---|
 | npair_a16 | -0.0162 mV | -0.0163 mV (ss_cold) | 2.83 mV | 2.48 mV |
 | npair_a64 | -0.0189 mV | -0.0190 mV (ss_cold) | 1.17 mV | 1.24 mV |
-| npair_a128 | +7.8e-7 mV | +8.5e-7 mV (ss_cold) | 0.951 mV | 0.877 mV |
+| npair_a128 | +7.3e-7 mV | +8.6e-7 mV (ss_cold) | 0.917 mV | 0.877 mV |
 | ppair_a16 | +0.0176 mV | +0.0179 mV (ss_cold) | 1.61 mV | 1.63 mV |
 | ppair_a64 | +0.0226 mV | +0.0229 mV (ff_hot) | 0.877 mV | 0.812 mV |
-| ppair_a252 | -1.5e-6 mV | -1.8e-6 mV (ss_cold) | 0.395 mV | 0.405 mV |
+| ppair_a252 | -1.6e-6 mV | -1.8e-6 mV (ss_cold) | 0.366 mV | 0.405 mV |
 
 The cells of one row keep a systematic error of up to 0.02% or 0.023 mV. It comes from the extracted resistance of the source track, which meets its trunk at the left end of the row, so the outer A units and the inner B units see different drops. Cells of two or more rows cancel it, because the second row is reversed.
 
