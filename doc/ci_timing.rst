@@ -1,7 +1,7 @@
 CI timing
 =========
 
-CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints the time of each part as it runs, and this table keeps the latest measured figures beside the budget of the plan. Each figure names the run that made it. The runs so far were made on an 8-core machine of the same kind, so expect up to about three times as long on 2 cores.
+CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints the time of each part as it runs, and this table keeps the latest measured figures beside the budget of the plan. Each figure names the run that made it. The runs were made on an 8-core machine of the same kind, one of them held to 2 cores with taskset.
 
 .. list-table::
    :header-rows: 1
@@ -17,11 +17,11 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``bash .ci/run`` on a clean clone, empty HOME
    * - ``make all`` (sizing, trim ladder views, fifteen primitive layouts and all netlists)
      - none set
-     - 15 s
+     - 13 s
      - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
-   * - Unit tests (344 tests and 2 listed misses, among them the calibration sessions and the 80 mismatch runs of the MOS benches)
+   * - Unit tests (348 tests and 2 listed misses, among them the calibration sessions and the 80 mismatch runs of the MOS benches)
      - none set
-     - 119 s
+     - 124 s
      - same run
    * - Own layout checks (``make checks``, fifteen layouts)
      - none set
@@ -109,7 +109,11 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 371 s, of which 231 s for ``make signoff`` on both configurations
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added. The bandgap_ref run took 22 minutes of CPU time when run alone after the trim ladders were added, so expect about 12 to 25 minutes for it on 2 cores
+     - 366 s, of which 223 s for ``make signoff`` on both configurations
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
+   * - Whole ``bash .ci/run`` on 2 cores
+     - 60 minutes
+     - 816 s: unit tests 163 s, ``make signoff`` 637 s, of which about 95 s for primitives (spec 47 s) and 506 s for the bandgap_ref spec check
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, one commit before the gate heads took the least Metal1 area (the same cells, 0.07 um shorter)
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
