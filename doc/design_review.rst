@@ -124,8 +124,8 @@ A probe of the signed-off npn13G2 array tried each case below on a copy of the p
      - The p+ ring cut open by 1 um in Activ and Metal1 passes every check.
      - ``python3 -m avegap.checks guard-rings``, run by ``make checks`` on every built layout, and the [[fault]] guard_ring_open in signoff/primitives.toml. tests/test_checks.py covers a closed ring, a one-grid-step cut in Activ and in Metal1, the contact gap at and one step past 0.56 um, a ring on VDD or on no net, a unit outside the ring, two rings with either one open, and a missing or garbled file.
    * - P5
-     - The row avegap:check:latchup_tie_distance said that no measurement was written, while a unit test measures the array.
-     - The row now says what exists (a unit test that measures the corners of every N+ area, 9.38 to 10.17 um against 20 um) and what does not (a script on every layout, and the comparison with the kit's LU.b deck, which needs the MOS cells).
+     - The pending row for the substrate-tie distance said that no measurement was written, while a unit test measured the array.
+     - Withdrawn by the third review's repairs. signoff's DRC runs the kit's latch-up rule LU.b on every primitive, so the unit test and the row were removed.
    * - P6
      - ``ny = 2`` or ``parameters = 3`` in a case file ended in a TypeError that did not name the file, and schematics/npn_array.py wrote Nx=1 for nx = 1.5.
      - avegap.build refuses both with a message that names the file and the parameter, and schematics/npn_array.py reads the case through the same code (tests in tests/test_build.py and tests/test_schematics.py).

@@ -1,6 +1,5 @@
 # Common-centroid npn13G2 array
 
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -49,28 +48,6 @@ def test_ring_holds_the_whole_array(drawn, tech):
         units += instance.dbbox()
     hole = array.ring.hole
     assert hole.contains(units.p1) and hole.contains(units.p2)
-
-
-def test_nplus_lies_near_a_substrate_tie(drawn, tech):
-    layout, cell, array = drawn
-
-    def flat(name):
-        return db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))).merged()
-
-    nplus = flat("Activ.drawing") - flat("pSD.drawing") - flat("NWell.drawing")
-    ties = (flat("Cont.drawing") & flat("pSD.drawing")) & flat("Activ.drawing")
-    assert not nplus.is_empty() and not ties.is_empty()
-
-    # Farthest N+ corner from its nearest tie contact
-    boxes = [polygon.bbox() for polygon in ties.each()]
-    worst = 0.0
-    for polygon in nplus.each():
-        for point in polygon.each_point_hull():
-            nearest = min(math.hypot(max(box.left - point.x, 0, point.x - box.right),
-                                     max(box.bottom - point.y, 0, point.y - box.top)) for box in boxes)
-            worst = max(worst, nearest * layout.dbu)
-    print(f"{array.name}: N+ lies at most {worst:.2f} um from a substrate tie")
-    assert worst <= tech.rule("LU_b")
 
 
 def test_unknown_size_fails():

@@ -25,8 +25,8 @@ def test_reads_the_kit(tech):
     print("rules", len(tech.rules), "layers", len(tech.layers))
     assert tech.layer("Activ.drawing") == (1, 0)
     assert tech.layer("Metal4.text") == (50, 25)
-    assert tech.rule("LU_b") == 20.0
-    assert tech.rule("M1_e") == 0.22
+    assert tech.rule("Cnt_a") == 0.16
+    assert tech.rule("Gat_a3") == 0.45
     assert tech.grid == 0.005
 
 
