@@ -172,18 +172,33 @@ def bits(code, count):
 # and a point that runs out falls to the transient fallback.
 TOLERANCES = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 itl2=1000"
 
-# Every operating point after a reset starts from these node voltages. They
+# Every operating point after a reset starts from the block's node sets. They
 # begin as typical values at 27 C and 3.3 V, and each converged reading at
 # 27 C replaces them, because the core has more than one state and, from a
 # poor start, ngspice needs gmin stepping or its transient fallback, which can
 # leave a point that the next sweep does not continue from.
-START = {
-    "pgate": "{supply-1.085}", "pcas": "{supply-1.506}", "pbias": "{supply-1.087}", "nbias": "0.914",
-    "sa": "{supply-0.458}", "sb": "{supply-0.458}", "sr": "{supply-0.458}", "si1": "{supply-0.458}",
-    "si2": "{supply-0.458}", "st": "{supply-0.457}", "a": "0.667", "b": "0.678", "tap": "0.667",
-    "qb": "0.610", "x": "0.726", "d1": "0.725", "cz": "0.726", "tail": "1.378", "r2top": "0.864",
-    "sense": "1.223", "rs": "0.836", "sh": "1.575", "kick": "0.003",
-}
+NODESET = Path(__file__).resolve().parent.parent / "schematics" / "bandgap_ref_nodeset.spice"
+
+
+def nodeset_nodes(path=NODESET):
+    """The nodes that the block's node set file names, in its order."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"the node set file {path} cannot be read: {error.strerror}") from None
+    nodes = []
+    for line in text.splitlines():
+        if line.lower().startswith(".nodeset"):
+            for node, parameter in re.findall(r"v\(xdut\.(\w+)\)=\{(\w+)\}", line):
+                if parameter != f"bandgap_ref_{node}":
+                    raise SimulationError(f"{path}: node {node} is set from {parameter}, not bandgap_ref_{node}")
+                nodes.append(node)
+    if not nodes:
+        raise SimulationError(f"{path} sets no node")
+    return nodes
+
+
+START = nodeset_nodes()
 START_NODES = [f"v(xdut.{node})" for node in START]
 
 
@@ -201,8 +216,7 @@ def bench_deck(header, netlist):
               "Vgnd vrefgnd 0 0",
               "Vload iztc 0 1",
               TOLERANCES,
-              ".param " + " ".join(f"start_{node}={value}" for node, value in START.items()),
-              ".nodeset " + " ".join(f"v(xdut.{node})={{start_{node}}}" for node in START),
+              f".include {NODESET}",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -289,7 +303,7 @@ class Session:
 
     def keep_start(self, table):
         """Start later operating points from this converged solution."""
-        self.run([f"alterparam start_{node}={table[vector][0]:.9g}" for node, vector in zip(START, START_NODES)])
+        self.run([f"alterparam bandgap_ref_{node}={table[vector][0]:.9g}" for node, vector in zip(START, START_NODES)])
 
     def close(self):
         if self.process.poll() is None:
@@ -451,6 +465,7 @@ def measure(session, magnitude, ratio, line=True):
         "tc_ppm": sizing.box_tc(vref),
         "line_mv_per_v": line_regulation(up + down[1:]) if line else math.nan,
         "iztc_tc_ppm": sizing.box_tc(current),
+        "iztc_ua": current[0] * 1e6,
         "dead": min(vref) < 0.5 * vref[0],
     }
 
@@ -471,6 +486,7 @@ def report(calibration, figures, magnitude, ratio):
               f"tc_ppm = {figures['tc_ppm']:.6g}",
               f"line_mv_per_v = {figures['line_mv_per_v']:.6g}",
               f"iztc_tc_ppm = {figures['iztc_tc_ppm']:.6g}",
+              f"iztc_ua = {figures['iztc_ua']:.6g}",
               f"ratio_code = {ratio}",
               f"magnitude_code = {magnitude}"]
     return "\n".join(lines)

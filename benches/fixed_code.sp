@@ -15,10 +15,7 @@ Vload iztc 0 1
 
 * Start each analysis near the running state, as the calibration session does,
 * so that no sweep begins in the zero-current state
-.nodeset v(xdut.pgate)={supply-1.085} v(xdut.pcas)={supply-1.506} v(xdut.pbias)={supply-1.087} v(xdut.nbias)=0.914 v(xdut.sa)={supply-0.458} v(xdut.sb)={supply-0.458}
-.nodeset v(xdut.sr)={supply-0.458} v(xdut.si1)={supply-0.458} v(xdut.si2)={supply-0.458} v(xdut.st)={supply-0.457} v(xdut.a)=0.667 v(xdut.b)=0.678
-.nodeset v(xdut.tap)=0.667 v(xdut.qb)=0.610 v(xdut.x)=0.726 v(xdut.d1)=0.725 v(xdut.cz)=0.726 v(xdut.tail)=1.378
-.nodeset v(xdut.r2top)=0.864 v(xdut.sense)=1.223 v(xdut.rs)=0.836 v(xdut.sh)=1.575 v(xdut.kick)=0.003
+.include schematics/bandgap_ref_nodeset.spice
 
 .control
 set temp = 27

@@ -11,6 +11,10 @@ Vload iztc 0 1
 Rhold xdut.pgate gate 1e12
 Vgate gate 0 {vdd}
 
+* Start the operating point near the running state
+.param supply={vdd}
+.include schematics/bandgap_ref_nodeset.spice
+
 .control
 op
 let running = i(vgnd)

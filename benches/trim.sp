@@ -22,10 +22,8 @@ Vload iztc 0 1
 
 * Tight tolerances and a start near the running state, as in fixed_code
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15 itl1=1000 itl2=1000
-.nodeset v(xdut.pgate)={vdd-1.085} v(xdut.pcas)={vdd-1.506} v(xdut.pbias)={vdd-1.087} v(xdut.nbias)=0.914 v(xdut.sa)={vdd-0.458} v(xdut.sb)={vdd-0.458}
-.nodeset v(xdut.sr)={vdd-0.458} v(xdut.si1)={vdd-0.458} v(xdut.si2)={vdd-0.458} v(xdut.st)={vdd-0.457} v(xdut.a)=0.667 v(xdut.b)=0.678
-.nodeset v(xdut.tap)=0.667 v(xdut.qb)=0.610 v(xdut.x)=0.726 v(xdut.d1)=0.725 v(xdut.cz)=0.726 v(xdut.tail)=1.378
-.nodeset v(xdut.r2top)=0.864 v(xdut.sense)=1.223 v(xdut.rs)=0.836 v(xdut.sh)=1.575 v(xdut.kick)=0.003
+.param supply={vdd}
+.include schematics/bandgap_ref_nodeset.spice
 
 .control
 * VREF at every magnitude code through the tap tree, in one sweep of the code

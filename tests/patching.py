@@ -1,6 +1,7 @@
 # Planted faults in a copy of the project
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -48,3 +49,18 @@ def run_in(copy, *arguments, timeout=600):
     print(result.stdout[-3000:])
     print(result.stderr[-3000:])
     return result
+
+
+def failed_tests(copy, *tests):
+    """Run some of the copy's tests with pytest and return {test id: the assert it failed on}."""
+    result = run_in(copy, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--tb=line", *tests)
+    assert result.returncode in (0, 1), f"pytest could not run {' '.join(tests)} in the copy (exit {result.returncode})"
+    assert not re.search(r"^ERROR ", result.stdout, re.M), "a test in the copy stopped with an error"
+
+    # Accept only failures at an assert, never a crash
+    failed = re.findall(r"^FAILED (\S+)", result.stdout, re.M)
+    reasons = re.findall(r"^\S+\.py:\d+: (.*)$", result.stdout, re.M)
+    assert len(reasons) == len(failed), "cannot match the failures in the copy to their reasons"
+    for test, reason in zip(failed, reasons):
+        assert reason.startswith(("assert ", "AssertionError")), f"{test} failed by {reason}, not by an assert"
+    return dict(zip(failed, reasons))

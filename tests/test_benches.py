@@ -8,7 +8,10 @@ from pathlib import Path
 
 import pytest
 
+from tests.patching import failed_tests, patched_copy
+
 PORTS = "VDD VSS VREF VREFGND IZTC M4 M3 M2 M1 M0 R2 R1 R0"
+NODESET = "schematics/bandgap_ref_nodeset.spice"
 
 
 def run(tmp_path, bench, cell, vdd=3.3):
@@ -16,10 +19,12 @@ def run(tmp_path, bench, cell, vdd=3.3):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     title, body = Path(f"benches/{bench}.sp").read_text().split("\n", 1)
+    nodeset = Path(NODESET).resolve()
+    body = body.replace(f".include {NODESET}", f".include {nodeset}")
 
-    # Give every node that the deck's node sets name a path to ground, so the
+    # Give every node that the block's node sets name a path to ground, so the
     # stand-in holds it whether or not it uses the node
-    nodes = sorted(set(re.findall(r"v\(xdut\.(\w+)\)=", body)))
+    nodes = sorted(set(re.findall(r"v\(xdut\.(\w+)\)=", nodeset.read_text())))
     cell = "\n".join([cell] + [f"Rnodeset_{node} {node} 0 1e12" for node in nodes])
     deck = tmp_path / f"{bench}.sp"
     deck.write_text("\n".join([title, f".param vdd={vdd}", f".subckt bandgap_ref {PORTS}", cell, ".ends", body]))
@@ -115,8 +120,21 @@ def test_startup_settles_like_its_time_constant(tmp_path):
     print(f"hand {expected:.2f} us")
     assert figures["zero_state_settle_us"][0] == pytest.approx(expected, abs=0.5)
     assert figures["ramp_1ms_settle_us"][0] == 0
-    assert figures["ramp_10us_settle_us"][0] < 10
+
+    # The 10 us ramp passes 2.5 V at 10 us * 2.5 / 3.3, and settles tau ln 100 later
+    ramp = (10e-6 * 2.5 / 3.3 + tau * math.log(100) - 10e-6) * 1e6
+    print(f"hand ramp {ramp:.2f} us")
+    assert figures["ramp_10us_settle_us"][0] == pytest.approx(ramp, abs=0.3)
     assert figures["running_vref_v"][0] == pytest.approx(0.8)
+
+
+def test_startup_band_widened_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/startup_band_widened.patch")
+    test = "tests/test_benches.py::test_startup_settles_like_its_time_constant"
+    failed = failed_tests(copy, test)
+    print(failed)
+    assert list(failed) == [test]
+    assert "2.125 == 6.786" in failed[test]
 
 
 def test_startup_zero_state_that_was_not_forced_fails(tmp_path):

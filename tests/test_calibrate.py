@@ -4,6 +4,7 @@ import pytest
 
 from avegap import calibrate
 from avegap.calibrate import ReadingError, Targets
+from tests.patching import failed_tests, patched_copy
 
 # V(85)/V(27) - 1 of the flattest box, with no curvature. Powers of two keep
 # the equal distances exact in floating point.
@@ -62,6 +63,38 @@ def test_equal_distances_pick_the_same_code_in_both_orders():
     picks = [calibrate.pick_ratio(readings, FLAT) for readings in (forward, backward)]
     print(f"codes 3 and 5 at equal distance: picked {picks}")
     assert picks == [3, 3]
+
+
+# Codes 100 ppm apart, so -200 ppm is nearest to the target and +200 ppm to its negative
+SPREADS = {"rising": ({code: (code - 4) * 100e-6 for code in range(8)}, 2),
+           "falling": ({code: (3 - code) * 100e-6 for code in range(8)}, 5)}
+
+
+@pytest.mark.parametrize("spread", SPREADS)
+def test_ratio_pick_on_a_negative_target(tmp_path, spread):
+    # Read -188 ppm through a sizing table, as a fraction
+    slopes = "tap_slopes_ppm = [" + ", ".join(["0"] * 32) + "]\n"
+    path = tmp_path / "sizing.toml"
+    path.write_text("[calibration]\nratio_target_ppm = -188.0\na2_ppm = 0\na3_ppm = 0\n" + slopes
+                    + "[ratio_ladder]\nnominal_code = 4\n")
+    targets = Targets.read(path)
+    print(f"ratio target {targets.ratio_target:.4e}")
+    assert targets.ratio_target == pytest.approx(-188e-6, rel=1e-12)
+
+    # Pick from the readings in code order and reversed
+    drifts, expected = SPREADS[spread]
+    forward = ratio_readings(drifts)
+    backward = dict(reversed(list(forward.items())))
+    picks = [calibrate.pick_ratio(readings, targets) for readings in (forward, backward)]
+    print(f"{spread} drifts: picked {picks}, expected code {expected} at {drifts[expected] * 1e6:+.0f} ppm")
+    assert picks == [expected, expected]
+
+
+def test_target_sign_flip_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/ratio_target_sign.patch")
+    test = "tests/test_calibrate.py::test_ratio_pick_on_a_negative_target"
+    failed = failed_tests(copy, test, "tests/test_calibrate.py::test_ratio_pick_follows_the_target")
+    assert sorted(failed) == [f"{test}[falling]", f"{test}[rising]"]
 
 
 def test_magnitude_pick():

@@ -44,6 +44,7 @@ def test_reset_keeps_the_sample(tmp_path):
 def fixed_code_figures(tmp_path):
     """The fixed_code deck run by ngspice on the same header and netlist."""
     body = open("benches/fixed_code.sp").read().split("\n", 1)[1]
+    body = body.replace(".include schematics/", f".include {calibrate.NODESET.parent}/")
     deck = tmp_path / "fixed_code.sp"
     deck.write_text(f"fixed_code at tt\n.include {header(tmp_path)}\n.include {netlist().resolve()}\n{body}")
     shutil.copy(tmp_path / "session" / ".spiceinit", tmp_path / ".spiceinit")

@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from avegap import build, checks, devices
+from tests.patching import failed_tests, patched_copy
 
 CASES = sorted(Path("tests/cases").glob("npn_array_*.toml"))
 
@@ -104,6 +105,27 @@ def test_ring_on_the_wrong_net_fails(tech, tmp_path, label, message):
     relabel(layout, cell, tech, "VSS", label)
     _, problems = rings(write(layout, tmp_path), tech)
     assert len(problems) == 1 and message in problems[0]
+
+
+@pytest.mark.parametrize("case, second, message", [("npn_array_nx1", "E1", "p+ ring is tied to E1, VSS, not VSS"),
+                                                   ("pmirror_1to1_a64", "S", "n-well ring is tied to S, VDD, not VDD")],
+                         ids=["npn", "pmos"])
+def test_ring_shorted_to_a_second_net_fails(tech, tmp_path, case, second, message):
+    layout, cell, primitive = draw(Path(f"tests/cases/{case}.toml"), tech)
+
+    # Label another net on the middle of the ring's top side, beside the ring's own label
+    ring = primitive.ring
+    where = db.DTrans(db.DVector(ring.hole.center().x, (ring.hole.top + ring.outer.top) / 2))
+    cell.shapes(layout.layer(*tech.layer("Metal1.text"))).insert(db.DText(second, where))
+    _, problems = rings(write(layout, tmp_path, case), tech)
+    assert len(problems) == 1 and message in problems[0]
+
+
+def test_ring_with_a_second_label_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/ring_second_label_accepted.patch")
+    shorted = "tests/test_checks.py::test_ring_shorted_to_a_second_net_fails"
+    failed = failed_tests(copy, shorted, "tests/test_checks.py::test_ring_on_the_wrong_net_fails")
+    assert sorted(failed) == [f"{shorted}[npn]", f"{shorted}[pmos]"]
 
 
 def test_group_outside_the_ring_fails(tech, tmp_path):

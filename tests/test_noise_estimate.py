@@ -37,6 +37,11 @@ PROBES = {
     **{f"gds_{name}": f"@n.xdut.xmag.{name}.nsg13_hv_nmos[gds]" for name in VREF_SWITCHES},
 }
 
+# Mirror devices that feed the core, each with the node its cascode drives,
+# and the op-amp's NMOS load with its diode first
+MIRROR = {"xma": "a", "xmb": "b", "xmr": "r2top"}
+LOAD = ["xm3", "xm4"]
+
 # One sg13_hv_pmos of the input pair, alone, at XM1's terminal voltages. The
 # drain sits on a source whose current a 1-ohm transresistance turns into
 # the output, so the output density is the drain-current noise in A^2/Hz.
@@ -64,6 +69,45 @@ write device.raw frequency onoise_spectrum
 .endc
 .end
 """
+
+
+# Any one device of the core alone at the terminal voltages read from the run,
+# measured as the pair device is
+ALONE = """{name} alone: one {model} at {name}'s bias in the core
+.include {header}
+Vd d 0 {drain}
+Vg g 0 dc {gate} ac 1
+Vs s 0 {source}
+Vb b 0 {bulk}
+XM d g s b {model} {geometry}
+Hsense out 0 Vd 1
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+.option sqrnoise
+.control
+op
+let ids = @n.xm.n{model}[ids]
+let gm = @n.xm.n{model}[gm]
+print ids
+print gm
+noise v(out) vg {sweep}
+setplot noise1
+set filetype=ascii
+write device.raw frequency onoise_spectrum
+.endc
+.end
+"""
+
+
+def instances():
+    """Terminals, model and parameters of the core's own instances in the schematic netlist."""
+    core = netlist().read_text().split(".ends")[0]
+    return {words[0].lower(): words[1:] for words in map(str.split, core.splitlines())
+            if words and words[0][0] in "Xx"}
+
+
+def node_voltage(node):
+    """The deck's expression for a node of the core."""
+    return {"VDD": "v(vdd)", "VSS": "0"}.get(node, f"v(xdut.{node})")
 
 
 def read_raw(path):
@@ -110,19 +154,28 @@ def runs(tmp_path_factory):
     """The noise deck on the tt header and the schematic netlist, then the pair device alone."""
     folder = tmp_path_factory.mktemp("noise")
     title, body = DECK.read_text().split("\n", 1)
+    body = body.replace(".include schematics/", f".include {Path('schematics').resolve()}/")
     sweep = SWEEP.search(body)
     assert sweep, "the noise deck has no noise analysis from v(vref) to vdd"
 
     # After the deck's own lines: the noise1 plot to a file, and the operating point
     probes = ["set filetype=ascii", "write noise1.raw", "setplot op1"]
-    for name, expression in PROBES.items():
+    core = instances()
+    terminals = {}
+    for name in [*MIRROR, *LOAD]:
+        assert name in core, f"{name} is not in {netlist()}"
+        drain, gate, source, bulk, model = core[name][:5]
+        terminals.update({f"{name}_drain": node_voltage(drain), f"{name}_gate": node_voltage(gate),
+                          f"{name}_source": node_voltage(source), f"{name}_bulk": node_voltage(bulk),
+                          f"{name}_ids": f"@n.xdut.{name}.n{model}[ids]"})
+    for name, expression in {**PROBES, **terminals}.items():
         probes += [f"let op_{name} = {expression}", f"print op_{name}"]
     body = body.replace("\n.endc", "\n" + "\n".join(probes) + "\n.endc", 1)
     deck = folder / "noise.sp"
     deck.write_text(f"{title} at tt\n.include {header(folder)}\n.include {netlist().resolve()}\n{body}")
     figures = ngspice(folder, deck)
     assert "noise_0p1_10hz_uv" in figures, "the deck printed no noise figure"
-    bias = {name: figures[f"op_{name}"] for name in PROBES}
+    bias = {name: figures[f"op_{name}"] for name in {**PROBES, **terminals}}
     names, columns = read_raw(folder / "noise1.raw")
 
     device = folder / "device"
@@ -131,7 +184,28 @@ def runs(tmp_path_factory):
     single = ngspice(device, device / "device.sp")
     device_names, device_columns = read_raw(device / "device.raw")
     return {"figure": figures["noise_0p1_10hz_uv"], "bias": bias, "names": names, "columns": columns,
-            "single": single, "device": dict(zip(device_names, device_columns))}
+            "single": single, "device": dict(zip(device_names, device_columns)), "sweep": sweep.group(1)}
+
+
+@pytest.fixture(scope="module")
+def alone(runs, tmp_path_factory):
+    """Each mirror device that feeds the core and each load device, alone at its bias from the same run."""
+    core = instances()
+    bias = runs["bias"]
+    results = {}
+    for name in [*MIRROR, *LOAD]:
+        folder = tmp_path_factory.mktemp(name)
+        model, geometry = core[name][4], " ".join(core[name][5:])
+        voltages = {terminal: bias[f"{name}_{terminal}"] for terminal in ("drain", "gate", "source", "bulk")}
+        (folder / "device.sp").write_text(ALONE.format(name=name, model=model, geometry=geometry,
+                                                       header=header(folder), sweep=runs["sweep"], **voltages))
+        single = ngspice(folder, folder / "device.sp")
+        assert "ids" in single and "gm" in single, f"{name} alone printed no operating point"
+        device_names, device_columns = read_raw(folder / "device.raw")
+        results[name] = {**single, **dict(zip(device_names, device_columns))}
+        print(f"{name} alone: {model} {geometry}, {single['ids'] * 1e6:.4f} uA (in the core "
+              f"{bias[f'{name}_ids'] * 1e6:.4f} uA), gm {single['gm'] * 1e6:.3f} uS")
+    return results
 
 
 def test_every_device_density_is_positive(runs):
@@ -236,6 +310,102 @@ def test_deck_agrees_with_hand_estimate(runs):
           f"{math.sqrt(pair_flicker + pair_thermal) * 1e6:.2f} uV against the deck's "
           f"{math.sqrt(pair_share * total) * 1e6:.2f} uV")
 
+    ratio = runs["figure"] / estimate
+    print(f"deck {runs['figure']:.2f} uV, hand estimate {estimate:.2f} uV, ratio {ratio:.3f}")
+    assert 0.5 <= ratio <= 2
+
+
+def test_deck_agrees_with_estimate_that_counts_the_mirror(runs, alone):
+    bias, single, device = runs["bias"], runs["single"], runs["device"]
+    thermal_voltage = BOLTZMANN * KELVIN / CHARGE
+    frequencies = device["frequency"]
+
+    # Check that each mirror device feeds its node through a cascode
+    core = instances()
+    for name, node in MIRROR.items():
+        cascodes = [other for other, words in core.items() if words[2] == core[name][0] and words[0] == node]
+        print(f"{name} drives {core[name][0]}, passed on to {node} by {', '.join(cascodes) or 'nothing'}")
+        assert cascodes, f"no cascode carries {name}'s current to node {node}"
+
+    # Check that each device alone sits at its bias in the core
+    for name, result in alone.items():
+        assert result["ids"] == pytest.approx(bias[f"{name}_ids"], rel=1e-3), f"{name} alone is off its current"
+        assert result["frequency"] == pytest.approx(frequencies, rel=1e-9)
+    assert single["ids"] == pytest.approx(bias["ids_m1"], rel=1e-3), "the pair device is off XM1's current"
+
+    # Resistances and the loop gain, as in the first case
+    r0_low = (bias["v_tap"] - bias["v_qb"]) / bias["i_r0"]
+    r0 = (bias["v_b"] - bias["v_qb"]) / bias["i_r0"]
+    r1a = bias["v_a"] / bias["i_r1a"]
+    r1b = bias["v_b"] / bias["i_r1b"]
+    r2_low = bias["v_vref"] / bias["i_r2"]
+    re1 = thermal_voltage / bias["ic_q1"]
+    re2 = thermal_voltage / bias["ic_q2"]
+    ra = re1 * r1a / (re1 + r1a)
+    k = 1 + (re2 + r0) / r1b
+    rt = (re2 + r0_low) / k
+    gain = r2_low / (rt - ra)
+    print(f"Ra = re1 || R1A {ra / 1e3:.2f}k, Rt {rt / 1e3:.2f}k, R2 below VREF {r2_low / 1e3:.1f}k, "
+          f"loop gain to VREF {gain:.3f}")
+
+    # Transfer of a noise current in each mirror output to VREF. The cascode
+    # passes the noise of the device below it on to its own drain, because
+    # that device's output resistance is far above the cascode's 1/gm. With
+    # i_a, i_b and i_r the noise currents of MA, MB and MR, the mirror
+    # current I, the op-amp input offset v, Ra = re1 || R1A and
+    # Rt = (re2 + R0_low) / k as in the first case:
+    #   node a:   dVa = (dI + i_a) Ra
+    #   the tap:  dVtap = (dI + i_b) Rt
+    #   the loop: dVa = dVtap + v, so dI (Rt - Ra) = i_a Ra - i_b Rt - v
+    #   VREF:     dVREF = (dI + i_r) R2_low
+    # MB's noise acts as an offset i_b Rt and MA's as an offset i_a Ra, both
+    # referred to VREF by the loop gain R2_low / (Rt - Ra). MR's flows into
+    # R2 alone and reaches VREF as i_r R2_low.
+    transfer = {"xmb": gain * rt, "xma": gain * ra, "xmr": r2_low}
+    print("transfer to VREF: " + ", ".join(f"{name} {value / 1e3:.1f} kohm" for name, value in transfer.items()))
+
+    # Load noise at x, referred to the input by the pair's gm. The diode XM3
+    # turns its noise into a gate voltage that XM4 copies into x with a gain
+    # gm4 / gm3, and XM4's own noise flows into x directly.
+    pair_gm = single["gm"]
+    mirror_gain = alone["xm4"]["gm"] / alone["xm3"]["gm"]
+    load = [integral(frequencies, alone["xm3"]["onoise_spectrum"]) * mirror_gain ** 2,
+            integral(frequencies, alone["xm4"]["onoise_spectrum"])]
+    print(f"pair gm {pair_gm * 1e6:.3f} uS, load mirror gain gm4 / gm3 {mirror_gain:.4f}")
+
+    # Resistor noise, as in the first case
+    band = frequencies[-1] - frequencies[0]
+    four_kt = 4 * BOLTZMANN * KELVIN
+    resistors = {
+        "R0 below the tap": gain ** 2 * four_kt * r0_low * (1 - rt / r1b) ** 2,
+        "R0 above the tap": gain ** 2 * four_kt * (r0 - r0_low) * (rt / r1b) ** 2,
+        "R1A": gain ** 2 * four_kt / r1a * ra ** 2,
+        "R1B": gain ** 2 * four_kt / r1b * rt ** 2,
+        "R2 below VREF": four_kt * r2_low,
+    }
+
+    # Sum the terms, each beside the deck's own power for the same devices
+    terms = {
+        "MB into b": (transfer["xmb"] ** 2 * integral(frequencies, alone["xmb"]["onoise_spectrum"]), ["xmb"]),
+        "MR into R2": (transfer["xmr"] ** 2 * integral(frequencies, alone["xmr"]["onoise_spectrum"]), ["xmr"]),
+        "MA into a": (transfer["xma"] ** 2 * integral(frequencies, alone["xma"]["onoise_spectrum"]), ["xma"]),
+        "input pair": (gain ** 2 * 2 * integral(frequencies, device["onoise_spectrum"]) / pair_gm ** 2,
+                       ["xm1", "xm2"]),
+        "NMOS load": (gain ** 2 * sum(load) / pair_gm ** 2, LOAD),
+        **{name: (density * band, []) for name, density in resistors.items()},
+    }
+    names, columns = runs["names"], runs["columns"]
+    deck = {".".join(name.split(".")[2:-1]): integral(frequencies, column) for name, column in zip(names, columns)
+            if name.startswith("onoise_") and any(other.startswith(name + "_") for other in names)}
+    total = integral(frequencies, columns[names.index("onoise_spectrum")])
+    for name, (power, members) in terms.items():
+        shown = ""
+        if members:
+            share = sum(deck[member] for member in members)
+            shown = f", deck {math.sqrt(share) * 1e6:.4f} uV ({share / total * 100:.1f} %)"
+        print(f"  {name}: {math.sqrt(power) * 1e6:.4f} uV rms{shown}")
+
+    estimate = math.sqrt(sum(power for power, _ in terms.values())) * 1e6
     ratio = runs["figure"] / estimate
     print(f"deck {runs['figure']:.2f} uV, hand estimate {estimate:.2f} uV, ratio {ratio:.3f}")
     assert 0.5 <= ratio <= 2

@@ -8,6 +8,7 @@ import pytest
 
 from avegap import sizing
 from avegap.tech import KIT, KitError
+from tests.patching import failed_tests, patched_copy
 
 BROKEN_TC1 = ["+tc1=170e-6x", "+tc1=", ""]
 
@@ -187,3 +188,43 @@ def test_ratio_codes_place_the_nominal_on_code_4():
     assert below[4] == pytest.approx(58e3)
     steps = [58e3 / lower - 58e3 / upper for upper, lower in zip(below, below[1:])]
     assert steps == pytest.approx([trim["ratio_step"]] * 7)
+
+
+def test_npn_term_against_the_hand_figure():
+    models = sizing.Models()
+    area_sigma = sizing.read_area_sigma(models.npn_mismatch)
+    pmos_mismatch = sizing.read_pmos_mismatch(models.mos_mismatch)
+    print(f"kit: npn13G2 area sigma {area_sigma}, pmos mismatch {pmos_mismatch} V um")
+    assert area_sigma == 0.1
+
+    # Compare Q1 of one unit with Q2 of eight units, each unit with its own area error
+    vt = 1.380649e-23 / 1.602176634e-19 * (27 + 273.15)
+    spread = math.sqrt(0.1 ** 2 / 1 + 0.1 ** 2 / 8)
+    ideal = vt * math.log(8)
+    trim = sizing.trim_ranges({"dvbe": ideal}, [{"dvbe": ideal}], area_sigma, 0.0)
+    print(f"dVbe {ideal * 1e3:.3f} mV: npn term {trim['npn_sigma'] * 100:.4f} %, "
+          f"hand {spread / math.log(8) * 100:.4f} %")
+    assert trim["npn_sigma"] == pytest.approx(spread / math.log(8), rel=1e-6)
+
+    # Repeat at the simulated 55.06 mV, with corner shifts of +0.02 % and -0.01 % in both orders
+    dvbe = 55.06e-3
+    offset = math.sqrt(2) * pmos_mismatch / math.sqrt(250) / dvbe
+    for corners in ([1.0002, 0.9999], [0.9999, 1.0002]):
+        trim = sizing.trim_ranges({"dvbe": dvbe}, [{"dvbe": dvbe * shift} for shift in corners],
+                                  area_sigma, pmos_mismatch)
+        hand = 3 * math.hypot(vt * spread / dvbe, offset) + 0.0002
+        print(f"corners {corners}: npn {trim['npn_sigma'] * 100:.4f} %, offset {trim['offset_sigma'] * 100:.4f} %, "
+              f"corner {trim['corner_shift'] * 100:.4f} %, range {trim['ratio_range'] * 100:.1f} % "
+              f"(hand {hand * 100:.3f} %), step {trim['ratio_step'] * 100:.3f} %")
+        assert trim["npn_sigma"] == pytest.approx(vt * spread / dvbe, rel=1e-6)
+        assert trim["offset_sigma"] == pytest.approx(offset, rel=1e-9)
+        assert trim["corner_shift"] == pytest.approx(0.0002, rel=1e-6)
+        assert abs(trim["ratio_range"] - hand) <= 0.0005 and trim["ratio_range"] == pytest.approx(0.151)
+        assert trim["ratio_step"] == pytest.approx(trim["ratio_range"] / 3.5, rel=1e-12)
+        assert round(trim["ratio_step"] * 100, 3) == 4.314
+
+
+def test_npn_term_at_twice_the_temperature_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/npn_term_twice_temperature.patch")
+    test = "tests/test_sizing.py::test_npn_term_against_the_hand_figure"
+    assert list(failed_tests(copy, test)) == [test]

@@ -1,9 +1,12 @@
 # Trim DNL arithmetic on hand-made tap voltages
 
+import re
+
 import pytest
 
 from avegap import trim
 from avegap.trim import ReadingError
+from tests.patching import failed_tests, patched_copy
 
 LSB = 0.004
 
@@ -17,9 +20,18 @@ def ladder(wide_step=None, extra=0.0):
     return taps
 
 
-def widening(dnl):
-    """The extra width x of one step of 31 that gives it this DNL: 30 x / (31 + x) = dnl."""
-    return 31 * dnl / (30 - dnl)
+def widening(dnl, steps=31):
+    """The extra width x of one step of n that gives it this DNL: (n - 1) x / (n + x) = dnl."""
+    return steps * dnl / (steps - 1 - dnl)
+
+
+def ratio_drifts(wide_step=None, extra=0.0):
+    """Eight ratio drifts 3.3 mV apart, with one step widened by extra LSB."""
+    values, value = [], -0.0135
+    for code in range(8):
+        values.append(value)
+        value += 0.0033 * (1 + (extra if code == wide_step else 0.0))
+    return values
 
 
 def test_even_ladder_has_no_dnl():
@@ -74,6 +86,30 @@ def test_parse_and_print(tmp_path, capsys):
     print(out)
     assert out.count("magnitude_dnl_lsb = ") == 2
     assert out.count("ratio_dnl_lsb = ") == 2
+
+
+def printed(out, name):
+    return [float(text) for text in re.findall(rf"^{name} = (\S+)$", out, re.M)]
+
+
+@pytest.mark.parametrize("magnitude_step, ratio_step", [(3, 1), (27, 5)])
+def test_printed_dnl_is_the_lowest_and_the_highest(tmp_path, capsys, magnitude_step, ratio_step):
+    # Widen one step to +0.6 LSB, which leaves the other 30 at -0.02 LSB and the other 6 at -0.1 LSB
+    path = tmp_path / "run.log"
+    path.write_text(log_text(ladder(magnitude_step, widening(0.6)), ratio_drifts(ratio_step, widening(0.6, 7))))
+    assert trim.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    magnitude, ratio = printed(out, "magnitude_dnl_lsb"), printed(out, "ratio_dnl_lsb")
+    print(f"wide magnitude step {magnitude_step}: {magnitude}, wide ratio step {ratio_step}: {ratio}")
+    assert magnitude == pytest.approx([-0.02, 0.6], abs=1e-3)
+    assert ratio == pytest.approx([-0.1, 0.6], abs=1e-4)
+
+
+def test_printing_the_lowest_twice_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/trim_prints_low_twice.patch")
+    test = "tests/test_trim.py::test_printed_dnl_is_the_lowest_and_the_highest"
+    failed = failed_tests(copy, test)
+    assert sorted(failed) == [f"{test}[27-5]", f"{test}[3-1]"]
 
 
 @pytest.mark.parametrize("name, edit, message", [

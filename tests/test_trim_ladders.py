@@ -9,9 +9,11 @@ from pathlib import Path
 import pytest
 
 from test_bandgap_schematic import netlist
+from tests.patching import failed_tests, patched_copy
 
 SIZING = Path("schematics/bandgap_ref_sizing.toml")
 SCRIPT = "schematics/trim_ladders.py"
+VIEWS = ["trim_magnitude.sch", "trim_ratio.sch", "trim_magnitude.sym", "trim_ratio.sym"]
 RPPD_END = 70.0
 RPPD_PER_UM = 256.92
 
@@ -104,3 +106,39 @@ def test_broken_sizing_is_refused(tmp_path):
         print(f"{name}: exit {result.returncode}, {result.stderr.strip()}")
         assert result.returncode != 0
         assert str(path) in result.stderr
+
+
+def type_out(sizing, out):
+    return subprocess.run([sys.executable, SCRIPT, str(sizing), "--out", str(out)], capture_output=True, text=True)
+
+
+def test_committed_views_are_the_generated_ones(tmp_path):
+    result = type_out(SIZING, tmp_path)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    differing = []
+    for name in VIEWS:
+        generated, committed = (tmp_path / name).read_bytes(), (Path("schematics") / name).read_bytes()
+        print(f"{name}: {len(generated)} bytes typed out, {len(committed)} committed, equal {generated == committed}")
+        if generated != committed:
+            differing.append(name)
+    assert not differing, f"{', '.join(differing)} differ from the typed-out views"
+
+
+@pytest.mark.parametrize("name", ["garbled", "missing"])
+def test_views_need_a_readable_sizing(tmp_path, name):
+    path = tmp_path / "sizing.toml"
+    if name == "garbled":
+        path.write_text(SIZING.read_text().replace("[magnitude_ladder]", "[magnitude_ladder"))
+    result = type_out(path, tmp_path / "out")
+    print(f"{name}: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0 and str(path) in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_reversed_tap_tree_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/tap_tree_bits_reversed.patch")
+    test = "tests/test_trim_ladders.py::test_committed_views_are_the_generated_ones"
+    failed = failed_tests(copy, test)
+    assert list(failed) == [test]
+    assert "trim_magnitude.sch, trim_ratio.sch differ" in failed[test]

@@ -1,0 +1,67 @@
+# Operating point of the reference with the kit's npn self-heating default
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from spice_header import header, netlist
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+OPTRAN = "optran 1 1 1 100n 300u 0"
+NODESET = Path("schematics/bandgap_ref_nodeset.spice").resolve()
+
+# A mismatch sample at tt whose operating point ends in NaN with selft=1
+SEEDS = [18]
+
+DECK = """operating point with selft=1, seed {seed}
+.include {header}
+.include {netlist}
+.option reltol=1e-4 itl1=1000 itl2=1000
+.param supply=3.3
+Vdd vdd 0 {{supply}}
+Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
+Vgnd vrefgnd 0 0
+Vload iztc 0 1
+.include {nodeset}
+.control
+op
+let running = v(vref)
+echo "running_vref_v = $&running"
+.endc
+.end
+"""
+
+
+def kit_default(folder):
+    """The schematic netlist with every npn13G2 at the kit's selft default."""
+    text = netlist().read_text()
+    units = len(re.findall(r"npn13G2 Nx=1 selft=0$", text, re.M))
+    assert units == 9, "the schematic netlist no longer sets selft=0 on its nine npn units"
+    path = folder / "bandgap_ref_selft.spice"
+    path.write_text(re.sub(r"npn13G2 Nx=1 selft=0$", "npn13G2 Nx=1", text, flags=re.M))
+    return path
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "with selft=1, ngspice 45 ends Newton's iteration in NaN at this sample, and gmin stepping, source "
+    "stepping and the transient fallback then fail too; the schematic keeps selft=0 (avegap:miss:selft_default)"))
+@pytest.mark.parametrize("seed", SEEDS)
+def test_operating_point_with_self_heating(tmp_path, seed):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / name}" for name in OSDI),
+                                                    OPTRAN]) + "\n")
+    deck = tmp_path / "op.sp"
+    deck.write_text(DECK.format(seed=seed, header=header(tmp_path, seed), netlist=kit_default(tmp_path),
+                                nodeset=NODESET))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                            env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path),
+                                 "OMP_NUM_THREADS": "1"})
+    match = re.search(r"^running_vref_v = (\S+)$", result.stdout, re.M)
+    print(f"seed {seed}: {match.group(1) if match else 'no operating point'}")
+    assert match and 0.72 < float(match.group(1)) < 0.88

@@ -244,15 +244,31 @@ The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V t
 
 ### Simulation settings
 
-The kit's npn13G2 units are instantiated with selft=0. With the kit's self-heating node, ngspice 45 stops with NaN ("The temperature limiting function received NaN") in this circuit's operating point and start-up transients. At about 1 uW a unit the rise is a few mK. Note that the extracted netlists of a later layout will carry the kit's default, so this must be looked at again there.
+The schematic instantiates the kit's npn13G2 units with selft=0, although the extracted netlist of a layout will carry the kit's default (selft=1, a thermal resistance of about 11 kK/W for Nx = 1). With selft=1, ngspice 45 can end Newton's first iteration of this circuit's operating point in NaN ("The temperature limiting function received NaN"), and gmin stepping, source stepping and the transient fallback that follow then fail as well. Three ways round it were tried on the schematic, outside CI:
 
-signoff/bandgap_ref.toml sets `method=gear rshunt=1e12 reltol=1e-4 itl1=1000 itl2=1000` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. Where the Newton iteration of an operating point fails, ngspice falls back on a transient, whose default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it.
+| Attempt | Failed operating points |
+|---|---|
+| Newton from the node sets below, as the benches start (40 samples at tt and 40 at ss_cold) | 8 of 80 |
+| A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
+| ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations, because ngspice starts the first point of a DC sweep with Newton whatever optran says. The forced zero state of the startup bench was lost too, since that transient does not hold .ic |
 
-That fallback is a last resort, because its end point is not always a DC solution. With the trim trees in the schematic, a stability run at ss_cold that took its operating point from the fallback read a phase margin of 22 deg, and a fixed_code run at tt read 406 ppm/C from sweeps that began at such a point. Every bench except release therefore starts its operating point from node sets near the running state (the same values in each deck and in avegap.calibrate), and the benches that measure microvolts (fixed_code, trim, psrr, noise and the calibration) run at `reltol=1e-6 vntol=1e-9 abstol=1e-15`. At those tolerances Newton can need more than the default 100 iterations, hence itl1 and itl2. The default reltol of 1e-3 leaves VREF up to about 200 uV from the converged value, which is as large as the calibration's V(85) - V(27) target.
+Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. Where the runs converged, selft=1 moved VREF by 74 uV at that sample. tests/test_selft_default.py keeps the case as a listed miss (avegap:miss:selft_default), and the layout's extracted netlist will meet it again.
+
+The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
+
+```
+.param supply=3.3
+Xdut vdd 0 vref vrefgnd iztc ... bandgap_ref
+.include schematics/bandgap_ref_nodeset.spice
+```
+
+The file also sets the ngspice list variable bandgap_ref_nodes, so that a control section can loop over the nodes. The startup bench sets every node set to 0 V before its supply ramps, so that each ramp starts from the known state at 0 V of supply.
+
+PLAIN_OP_TABLE
+
+signoff/bandgap_ref.toml sets `method=gear rshunt=1e12 reltol=1e-4 itl1=1000 itl2=1000` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. Where the Newton iteration of an operating point fails, ngspice falls back on a transient, whose default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it. That fallback is a last resort, because its end point is not always a DC solution. With the trim trees in the schematic, a stability run at ss_cold that took its operating point from the fallback read a phase margin of 22 deg, and a fixed_code run at tt read 406 ppm/C from sweeps that began at such a point. The benches that measure microvolts (fixed_code, trim, psrr, noise and the calibration) run at `reltol=1e-6 vntol=1e-9 abstol=1e-15`. At those tolerances Newton can need more than the default 100 iterations, hence itl1 and itl2. The default reltol of 1e-3 leaves VREF up to about 200 uV from the converged value, which is as large as the calibration's V(85) - V(27) target.
 
 The startup bench also sets `trtol=1`. With the default of 7, the 10 us ramp of 4 of the 40 samples stopped with "timestep too small" near 0.54 V of supply, where the trim inverters switch.
-
-A first probe at ss_cold with mismatch found no operating point in 13 of 20 samples before the node sets were added. The crossing study has not been repeated since.
 
 ### Benches
 
