@@ -78,8 +78,9 @@ def run(folder, name, text):
 
 
 def case(arguments):
-    folder, process, temperature, supply = arguments
+    folder, process, temperature, supply, extra = arguments
     options, init = spice_settings()
+    options = f"{options} {extra}".strip()
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     res, cap, hbt = PROCESSES[process]
     folder = folder / f"{process}_{temperature}_{supply:g}"
@@ -109,13 +110,14 @@ def main():
     parser = argparse.ArgumentParser(description="plain operating point of bandgap_ref against its running state")
     parser.add_argument("--out", default="build/plain_op", help="run folder")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--options", default="", help="ngspice options added to signoff's, such as reltol=1e-6")
     arguments = parser.parse_args()
     if not NETLIST.is_file():
         sys.exit(f"error: {NETLIST} is missing; run make netlists first")
 
     # Run every corner, temperature and supply
     folder = Path(arguments.out).resolve()
-    cases = [(folder, *point) for point in itertools.product(PROCESSES, TEMPERATURES, SUPPLIES)]
+    cases = [(folder, *point, arguments.options) for point in itertools.product(PROCESSES, TEMPERATURES, SUPPLIES)]
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(case, cases))
 
