@@ -219,7 +219,7 @@ The routine follows a tester's steps at 3.3 V:
 
 The whole calibration and the measurement run in one ngspice session in pipe mode, so every reading sees the same mismatch sample. The codes change with alterparam and reset, and ngspice keeps the sample across a reset because the header holds `.option seed`. Every operating point after a reset starts from node sets taken from the last converged reading at 27 C.
 
-The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V to 3.6 V at 27 C, with IZTC delivering into 1 V, and prints vref_v (lowest and highest), tc_ppm, line_mv_per_v, iztc_tc_ppm, ratio_code and magnitude_code. A reading outside 0.800 V +-20%, a V(85) more than 5% from V(27), an end code, or a magnitude code that differs from its prediction is printed as a note. The routine still prints its figures and exits 0, so a broken chip fails its rows. A failed ngspice run, a reading that cannot be parsed, or sweeps that begin more than 100 uV apart at 27 C and 3.3 V exit 1.
+The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V to 3.6 V at 27 C, with IZTC delivering into 1 V, and prints vref_v (lowest and highest), tc_ppm, line_mv_per_v, iztc_tc_ppm, iztc_ua (IZTC at 27 C and 3.3 V), ratio_code and magnitude_code. A reading outside 0.800 V +-20%, a V(85) more than 5% from V(27), an end code, or a magnitude code that differs from its prediction is printed as a note. The routine still prints its figures and exits 0, so a broken chip fails its rows. A failed ngspice run, a reading that cannot be parsed, or sweeps that begin more than 100 uV apart at 27 C and 3.3 V exit 1.
 
 ### Sizing
 
@@ -244,7 +244,7 @@ The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V t
 
 ### Simulation settings
 
-The schematic instantiates the kit's npn13G2 units with selft=0, although the extracted netlist of a layout will carry the kit's default (selft=1, a thermal resistance of about 11 kK/W for Nx = 1). With selft=1, ngspice 45 can end Newton's first iteration of this circuit's operating point in NaN ("The temperature limiting function received NaN"), and gmin stepping, source stepping and the transient fallback that follow then fail as well. Three ways round it were tried on the schematic, outside CI:
+The schematic instantiates the kit's npn13G2 units with selft=0, although the extracted netlist of a layout will carry the kit's default (selft=1, a thermal resistance of about 11 kK/W for Nx = 1). With selft=1, ngspice 45 can end Newton's iteration of this circuit's operating point in NaN ("The temperature limiting function received NaN"), and gmin stepping, source stepping and the transient fallback that follow then fail as well. Three ways round it were tried on the schematic, outside CI:
 
 | Attempt | Failed operating points |
 |---|---|
@@ -252,7 +252,7 @@ The schematic instantiates the kit's npn13G2 units with selft=0, although the ex
 | A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
 | ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations, because ngspice starts the first point of a DC sweep with Newton whatever optran says. The forced zero state of the startup bench was lost too, since that transient does not hold .ic |
 
-Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. Where the runs converged, selft=1 moved VREF by 74 uV at that sample. tests/test_selft_default.py keeps the case as a listed miss (avegap:miss:selft_default), and the layout's extracted netlist will meet it again.
+Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. Where both converged, selft=1 moved VREF by 74 uV at that sample. tests/test_selft_default.py keeps the case as a listed miss (avegap:miss:selft_default), and the layout's extracted netlist will meet it again.
 
 The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
 
@@ -264,7 +264,15 @@ Xdut vdd 0 vref vrefgnd iztc ... bandgap_ref
 
 The file also sets the ngspice list variable bandgap_ref_nodes, so that a control section can loop over the nodes. The startup bench sets every node set to 0 V before its supply ramps, so that each ramp starts from the known state at 0 V of supply.
 
-PLAIN_OP_TABLE
+Without the node sets, a plain `op` with signoff's options and start-up line finds the running state at every corner and temperature but one, on the nominal models (no mismatch). `python3 benches/plain_op_study.py` compares it with the operating point started from the node sets, at 3.0 V, 3.3 V and 3.6 V:
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | running state | running state | running state |
+| ss (res, cap and npn wcs) | running state | no operating point at 3.0 V, running state at 3.3 V and 3.6 V | running state |
+| ff (res, cap and npn bcs) | running state | running state | running state |
+
+The same run with the microvolt benches' tolerances (`--options "reltol=1e-6 vntol=1e-9 abstol=1e-15"`) gives the same table. The mismatch samples were not run this way. A review found a plain operating point at ss_cold that ended at 0.780 V against the running 0.8136 V, which these nominal runs did not reproduce, so include the node sets in every deck that instantiates the block.
 
 signoff/bandgap_ref.toml sets `method=gear rshunt=1e12 reltol=1e-4 itl1=1000 itl2=1000` and, in the ngspice start-up file, `optran 1 1 1 100n 300u 0`. Where the Newton iteration of an operating point fails, ngspice falls back on a transient, whose default of 10 us is too short for the core to settle, so the fallback runs for 300 us. signoff notes each run that needed it. That fallback is a last resort, because its end point is not always a DC solution. With the trim trees in the schematic, a stability run at ss_cold that took its operating point from the fallback read a phase margin of 22 deg, and a fixed_code run at tt read 406 ppm/C from sweeps that began at such a point. The benches that measure microvolts (fixed_code, trim, psrr, noise and the calibration) run at `reltol=1e-6 vntol=1e-9 abstol=1e-15`. At those tolerances Newton can need more than the default 100 iterations, hence itl1 and itl2. The default reltol of 1e-3 leaves VREF up to about 200 uV from the converged value, which is as large as the calibration's V(85) - V(27) target.
 
@@ -275,13 +283,13 @@ The startup bench also sets `trtol=1`. With the default of 7, the 10 us ramp of 
 | Bench | Prints |
 |---|---|
 | supply | idd_ua with IZTC delivering into 1 V |
-| startup | running_vref_v from a plain operating point, then ramp_10us_settle_us, ramp_1ms_settle_us and zero_state_settle_us, with kick_gate_v and the final VREF after each transient |
+| startup | ramp_1ms_settle_us, then running_vref_v from an operating point started where that ramp ends, then ramp_10us_settle_us and zero_state_settle_us, with kick_gate_v and the final VREF after each transient. Both ramps start from 0 V with every node set at 0 V |
 | mirror | ratio_error_pct of I(IZTC) against twice I(VREFGND) |
 | stability | phase_margin_deg of the core loop, from the return ratio at pgate with the op-amp inputs held at AC ground (Blackman) |
 | fixed_code | vref_v at 27 C and 3.3 V, tc_ppm from -40 C to 125 C, line_mv_per_v from 3.0 V to 3.6 V and iztc_tc_ppm, at the mid codes |
 | release | release_pct, the core current at which the start-up lets go, as a share of the running current |
 | trim | magnitude_dnl_lsb and ratio_dnl_lsb, each the lowest and the highest step in LSB of the mean step. The magnitude steps are VREF at every code, read through the tap tree in one sweep of the code. The ratio steps are V(85 C) - V(27 C) at each ratio code, one temperature sweep each. `python3 -m avegap.trim` computes the DNL from the deck's readings |
-| trimmed | the command `python3 -m avegap.calibrate`: calibrates the corner or sample, then prints vref_v (lowest and highest from -40 C to 125 C), tc_ppm, line_mv_per_v, iztc_tc_ppm, ratio_code and magnitude_code |
+| trimmed | the command `python3 -m avegap.calibrate`: calibrates the corner or sample, then prints vref_v (lowest and highest from -40 C to 125 C), tc_ppm, line_mv_per_v, iztc_tc_ppm, iztc_ua, ratio_code and magnitude_code |
 | psrr | psrr_10khz_db, from an ac run with the supply as the source and VREF loaded with 10 pF |
 | noise | noise_0p1_10hz_uv, the rms noise at VREF from 0.1 Hz to 10 Hz. The deck stops on a density that is nan or not positive |
 
@@ -289,14 +297,16 @@ The trim bench reads each magnitude code through the tree rather than the ladder
 
 Settling is the time from the end of the ramp, or from time zero in the forced case, until VREF stays within 1% of the running value. It is clamped at 0 and reads the transient's length when VREF never settles. The forced case also fails when the gate line does not start within 10 mV of VDD, or VREF does not start below 10% of the running value.
 
-These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic, before any layout, after the trim ladders were added:
+tests/test_benches.py runs the startup bench on a stand-in whose VREF settles with a time constant of 2 us once the supply passes 2.5 V. The 10 us ramp reads 6.63 us against 6.79 us by hand (2.5 V at 7.58 us, plus tau ln 100, less the 10 us of the ramp), and the same bench with its band widened to 10% (tests/faults/startup_band_widened.patch) reads 2.13 us and fails that test.
+
+These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (SIGNOFF OPEN), before any layout, after the node set file and the startup bench's running point at the end of its 1 ms ramp were added:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | supply, supply_mc | at most 40 uA | 30.98 uA, 30.01 uA | ff_hot at -40 C, tt sample 10 |
 | startup_ramp_10us, _mc | at most 50 us | 10.83 us, 8.87 us | ff_hot, tt sample 17 |
 | startup_ramp_1ms, _mc | at most 50 us | 0 us, 0 us | every run |
-| startup_zero_state, _mc | at most 50 us | 17.74 us, 15.65 us | ss_cold, tt sample 31 |
+| startup_zero_state, _mc | at most 50 us | 17.88 us, 15.63 us | ss_cold, tt sample 1 |
 | startup_off, _mc | at most 0.1 V | 6.6 mV, 4.0 mV | ff_hot, tt sample 17 |
 | mirror, mirror_mc | -2% to 2% | 0.0044%, 0.79% (3 sigma) | ss_cold, tt |
 | stability (own, printed) | at least 45 deg | 69.87 deg | ss_cold |
@@ -323,6 +333,17 @@ After calibration, the same run gives:
 
 Over the 40 samples the box TC has a median of 14.2 ppm/C and a highest of 33.6 ppm/C. The samples use ratio codes 1 to 7, 17 of them code 4, and one sample (6) ends at code 7, an end code. So the 3-bit ratio trim covers this draw of the npn13G2 spread with margin to the 60 ppm/C limit, and what is left is mostly the half step of the ratio trim. The PSRR misses its goal: the supply-to-VREF gain rises 20 dB a decade from -100 dB at 1 Hz, so the loop gain has run out well below 10 kHz.
 
+IZTC is trimmed for its temperature coefficient only. Its value follows the rppd sheet resistance, which no trim corrects, and it moves with the ratio code that the calibration picks. The same run gives, at 27 C and 3.3 V after calibration (iztc_ua of the trimmed bench):
+
+| Where | IZTC |
+|---|---|
+| tt | 5.000 uA |
+| ss_cold (rppd wcs) | 4.569 uA |
+| ff_hot (rppd bcs) | 5.538 uA |
+| 40 samples at tt | 4.913 uA to 5.142 uA, mean 5.011 uA, sigma 0.052 uA |
+
+The supply bench reads the same at the mid codes (4.569, 5.000 and 5.537 uA at 27 C), and within 0.7% of those from -40 C to 125 C. So a user of IZTC, and the bias bank that copies it, must allow for -8.6% to +10.8% about 5 uA over the corners, and for about 1% sigma between chips.
+
 At the drawn mid codes, before calibration, the fixed_code bench in the same run gives:
 
 | Corner | VREF at 27 C | Box TC | IZTC box TC | Line |
@@ -331,7 +352,7 @@ At the drawn mid codes, before calibration, the fixed_code bench in the same run
 | ss_cold | 0.8135 V | 5.68 ppm/C | 24.37 ppm/C | 0.0069 mV/V |
 | ff_hot | 0.7909 V | 12.71 ppm/C | 37.39 ppm/C | 0.0051 mV/V |
 
-tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (3.32 against 2.42 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Seed 2 is a listed miss: codes 5 and 6 give 31.04 and 31.94 ppm/C, and the routine picks 6. tests/test_noise_estimate.py holds the noise figure against an estimate from the op-amp input pair and the resistors, 31.3 uV at tt, which is 2.54 times below the bench and a listed miss, because the PMOS mirror gives 79% of the noise power.
+tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (3.32 against 2.42 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Seed 2 is a listed miss: codes 5 and 6 give 31.04 and 31.94 ppm/C, and the routine picks 6. tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, gives 31.3 uV, 2.54 times below the bench, and stays a listed miss, because the PMOS mirror gives 79% of the noise power. The second adds every device above 5% of the bench's split, each device's drain noise taken from the kit's model for that device alone at its operating point and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the NMOS load referred by the pair's gm), and gives 79.23 uV against the bench's 79.70 uV. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
 
 The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
