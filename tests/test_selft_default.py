@@ -36,6 +36,28 @@ echo "running_vref_v = $&running"
 """
 
 
+# ngspice's transient operating point alone, which found the running state
+# with selft=1 in all 80 samples at tt and ss_cold
+TRANSIENT_OP = "optran 0 0 0 100n 300u 0"
+
+PLAIN = """operating point, {name}
+.include {header}
+.include {netlist}
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+Vdd vdd 0 3.3
+Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
+Vgnd vrefgnd 0 0
+Vload iztc 0 1
+.control
+{optran}
+op
+let running = v(vref)
+echo "running_vref_v = $&running"
+.endc
+.end
+"""
+
+
 def kit_default(folder):
     """The schematic netlist with every npn13G2 at the kit's selft default."""
     text = netlist().read_text()
@@ -65,3 +87,28 @@ def test_operating_point_with_self_heating(tmp_path, seed):
     match = re.search(r"^running_vref_v = (\S+)$", result.stdout, re.M)
     print(f"seed {seed}: {match.group(1) if match else 'no operating point'}")
     assert match and 0.72 < float(match.group(1)) < 0.88
+
+
+def run_op(folder, name, deck):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / item}" for item in OSDI)]) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600,
+                            env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    match = re.search(r"^running_vref_v = (\S+)$", result.stdout, re.M)
+    assert match, f"{name}: no operating point\n{result.stdout[-1500:]}"
+    return float(match.group(1))
+
+
+def test_self_heating_moves_vref_little_at_tt(tmp_path):
+    """The stand-in's error: VREF with selft=1 against the schematic's selft=0, nominal tt, mid codes."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    values = {}
+    for name, path in (("selft=0", netlist().resolve()), ("selft=1", kit_default(tmp_path))):
+        deck = PLAIN.format(name=name, header=header(tmp_path), netlist=path, optran=TRANSIENT_OP)
+        values[name] = run_op(tmp_path, name.replace("=", ""), deck)
+    shift = (values["selft=1"] - values["selft=0"]) * 1e6
+    print(f"VREF {values['selft=0']:.6f} V with selft=0, {values['selft=1']:.6f} V with selft=1, {shift:+.1f} uV")
+    assert abs(shift) < 200

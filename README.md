@@ -252,7 +252,7 @@ The schematic instantiates the kit's npn13G2 units with selft=0, although the ex
 | A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
 | ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations, because ngspice starts the first point of a DC sweep with Newton whatever optran says. The forced zero state of the startup bench was lost too, since that transient does not hold .ic |
 
-Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. Where both converged, selft=1 moved VREF by 74 uV at that sample. tests/test_selft_default.py keeps the case as a listed miss (avegap:miss:selft_default), and the layout's extracted netlist will meet it again.
+Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. The schematic therefore keeps selft=0 as a stand-in, and the item stays open as avegap:tool:npn_self_heating, because the layout's extracted netlist will meet it again. tests/test_selft_default.py keeps tt sample 18 as a listed miss (avegap:miss:selft_default) and measures what the stand-in leaves out: at tt and the mid codes, from the transient operating point, VREF is 0.802131 V with selft=1 against 0.802196 V with selft=0, 65 uV lower.
 
 The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
 
