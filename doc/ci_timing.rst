@@ -17,11 +17,11 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``bash .ci/run`` on a clean clone, empty HOME
    * - ``make all`` (sizing, trim ladder views, fifteen primitive layouts and all netlists)
      - none set
-     - 13 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
-   * - Unit tests (348 tests and 2 listed misses, among them the calibration sessions and the 80 mismatch runs of the MOS benches)
+     - 15 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
+   * - Unit tests (366 tests and 3 listed misses, among them the calibration sessions, the 80 mismatch runs of the MOS benches, the fault patches applied to copies and the three self-heating runs)
      - none set
-     - 124 s
+     - 176 s
      - same run
    * - Own layout checks (``make checks``, fifteen layouts)
      - none set
@@ -65,8 +65,8 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, at each corner
    * - startup, 3 corners and 40 samples, three transients each
      - under 20 s each
-     - 7.8 s (tt) and 8.8 s (ss_cold) a run, with trtol=1 since the trim trees
-     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, after the trim ladders were added
+     - 6.8 s a run (ss_cold), the 1 ms ramp first and the running point from its end
+     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, after the third review's repairs
    * - mirror, 3 corners and 40 samples
      - under 2 s each
      - 0.17 s to 0.44 s a run
@@ -105,12 +105,12 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``python3 -m pytest tests/test_calibration_runs.py``
    * - ``signoff run signoff/bandgap_ref.toml``, schematic only
      - none set
-     - 3 minutes 51 s (22 minutes of CPU time)
-     - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault
+     - 3 minutes 40 s (23 minutes of CPU time)
+     - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault, after the third review's repairs
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 366 s, of which 223 s for ``make signoff`` on both configurations
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
+     - 433 s, of which 237 s for ``make signoff`` on both configurations
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
      - 816 s: unit tests 163 s, ``make signoff`` 637 s, of which about 95 s for primitives (spec 47 s) and 506 s for the bandgap_ref spec check
