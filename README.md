@@ -248,7 +248,7 @@ The schematic instantiates the kit's npn13G2 units with selft=0, although the ex
 
 | Attempt | Failed operating points |
 |---|---|
-| Newton from the node sets below, as the benches start (40 samples at tt and 40 at ss_cold) | 8 of 80 |
+| Newton from the node sets below, as the benches start | 8 of 80 (40 samples at tt and 40 at ss_cold, one op each); in a whole signoff run 9 of 43 calibrations, 3 of 40 startup samples and 1 of 40 mirror samples |
 | A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
 | ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations, because ngspice starts the first point of a DC sweep with Newton whatever optran says. The forced zero state of the startup bench was lost too, since that transient does not hold .ic |
 
