@@ -113,7 +113,7 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
-     - 816 s: unit tests 163 s, ``make signoff`` 637 s, of which about 95 s for primitives (spec 47 s) and 506 s for the bandgap_ref spec check
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, one commit before the gate heads took the least Metal1 area (the same cells, 0.07 um shorter)
+     - 917 s: unit tests 201 s, ``make signoff`` 696 s, of which the primitives' spec check took 46 s and the bandgap_ref spec check 570 s
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
