@@ -245,3 +245,26 @@ def test_tilt_follows_the_rhigh_share():
     assert per_code == pytest.approx(expected, rel=0.05)
     assert targets.tilt(16, 16) == 0
     assert targets.tilt(0, 31) > 0
+
+
+def test_node_sets_come_from_the_block_file():
+    nodes = calibrate.nodeset_nodes()
+    print(f"{len(nodes)} node sets: {' '.join(nodes)}")
+    assert len(nodes) == 23 and len(set(nodes)) == 23
+    assert nodes[0] == "pgate" and nodes[-1] == "kick"
+    assert calibrate.START == nodes
+
+
+def test_missing_or_garbled_node_set_file_fails(tmp_path):
+    with pytest.raises(calibrate.SimulationError, match="cannot be read"):
+        calibrate.nodeset_nodes(tmp_path / "absent.spice")
+
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".nodeset v(xdut.pgate)={bandgap_ref_pgate} v(xdut.a)={bandgap_ref_b}\n")
+    with pytest.raises(calibrate.SimulationError, match="node a is set from bandgap_ref_b"):
+        calibrate.nodeset_nodes(wrong)
+
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no node sets\n.param bandgap_ref_pgate=2.2\n")
+    with pytest.raises(calibrate.SimulationError, match="sets no node"):
+        calibrate.nodeset_nodes(empty)

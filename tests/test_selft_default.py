@@ -75,23 +75,17 @@ def kit_default(folder):
 def test_operating_point_with_self_heating(tmp_path, seed):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (tmp_path / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / name}" for name in OSDI),
-                                                    OPTRAN]) + "\n")
-    deck = tmp_path / "op.sp"
-    deck.write_text(DECK.format(seed=seed, header=header(tmp_path, seed), netlist=kit_default(tmp_path),
-                                nodeset=NODESET))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600,
-                            env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path),
-                                 "OMP_NUM_THREADS": "1"})
-    match = re.search(r"^running_vref_v = (\S+)$", result.stdout, re.M)
-    print(f"seed {seed}: {match.group(1) if match else 'no operating point'}")
-    assert match and 0.72 < float(match.group(1)) < 0.88
+    deck = DECK.format(seed=seed, header=header(tmp_path, seed), netlist=kit_default(tmp_path), nodeset=NODESET)
+    value = run_op(tmp_path, "op", deck, init=[OPTRAN])
+    print(f"seed {seed}: {value:.6f} V")
+    assert 0.72 < value < 0.88
 
 
-def run_op(folder, name, deck):
+def run_op(folder, name, deck, init=()):
+    """Run one operating point deck with the kit's OSDI models and return VREF."""
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / item}" for item in OSDI)]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {osdi / item}" for item in OSDI),
+                                                  *init]) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600,
