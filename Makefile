@@ -28,7 +28,7 @@ netlists: $(NPN_NETLISTS) $(MOS_NETLISTS) $(SCHEMATICS)
 
 sizing: build/sizing/bandgap_ref_sizing.toml
 
-trim: $(TRIM_VIEWS)
+trim: $(TRIM_VIEWS) build/schematics/bandgap_ref.sch
 
 # Core sizing from the kit's models; prints its table
 build/sizing/bandgap_ref_sizing.toml: avegap/sizing.py avegap/tech.py
@@ -39,6 +39,11 @@ build/sizing/bandgap_ref_sizing.toml: avegap/sizing.py avegap/tech.py
 # to the committed ones by signoff's [[rebuilt]] entry
 $(TRIM_VIEWS) &: build/sizing/bandgap_ref_sizing.toml schematics/trim_ladders.py
 	$(PYTHON) schematics/trim_ladders.py $< --out build/schematics
+
+# The reference's schematic, typed out from its device table and the built
+# sizing, and held equal to the committed one by a [[rebuilt]] entry
+build/schematics/bandgap_ref.sch: build/sizing/bandgap_ref_sizing.toml schematics/bandgap_ref_sheet.py schematics/trim_ladders.py
+	$(PYTHON) schematics/bandgap_ref_sheet.py $< --out build/schematics
 
 # The reference schematic reads the committed ladder symbols and schematics
 build/netlists/bandgap_ref.spice: $(wildcard schematics/trim_*.sch schematics/trim_*.sym) $(XSCHEMRC)

@@ -72,8 +72,9 @@ def test_netlist_ports_devices_and_labels(tmp_path):
     for net in PROBED:
         assert net in nets
 
-    # Nine npn units as separate instances, and no multiplier on any device
+    # Nine npn units as separate instances at the kit's self-heating default, and
+    # no multiplier on any device
     units = [line for line in devices if " npn13G2 " in line]
     assert len(units) == 9
-    assert all(line.endswith("Nx=1 selft=0") for line in units)
+    assert all(line.endswith("Nx=1") and "selft" not in line for line in units)
     assert all(re.search(r"\bm=1\b", line) for line in devices if "m=" in line)

@@ -250,8 +250,9 @@ def test_tilt_follows_the_rhigh_share():
 def test_node_sets_come_from_the_block_file():
     nodes = calibrate.nodeset_nodes()
     print(f"{len(nodes)} node sets: {' '.join(nodes)}")
-    assert len(nodes) == 23 and len(set(nodes)) == 23
-    assert nodes[0] == "pgate" and nodes[-1] == "kick"
+    assert len(nodes) == 32 and len(set(nodes)) == 32
+    assert nodes[0] == "mn_s" and nodes[-1] == "qb"
+    assert {"pgate", "pcas", "a", "tap", "sense", "kick"} <= set(nodes)
     assert calibrate.START == nodes
 
 

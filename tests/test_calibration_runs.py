@@ -12,6 +12,10 @@ from spice_header import header, netlist
 
 # Samples of signoff's mismatch seeds. Seed 6 calibrates to ratio code 7, an end code.
 BRUTE_FORCE_SEEDS = [1, 2, 3, 6]
+
+# A seed whose flattest ratio code is an end code, added when the first four
+# stopped reaching one
+END_CODE_SEEDS = [24]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -90,20 +94,16 @@ def brute_force(tmp_path, seed):
 @pytest.fixture(scope="module")
 def brute_force_results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("brute_force")
-    with ThreadPoolExecutor(max_workers=len(BRUTE_FORCE_SEEDS)) as pool:
-        results = dict(zip(BRUTE_FORCE_SEEDS, pool.map(lambda seed: brute_force(folder, seed), BRUTE_FORCE_SEEDS)))
+    seeds = BRUTE_FORCE_SEEDS + END_CODE_SEEDS
+    with ThreadPoolExecutor(max_workers=len(seeds)) as pool:
+        results = dict(zip(seeds, pool.map(lambda seed: brute_force(folder, seed), seeds)))
     for seed, (chosen, boxes) in results.items():
         best = min(range(len(boxes)), key=boxes.__getitem__)
         print(f"seed {seed}: routine {chosen}, brute force {best}; boxes " + " ".join(f"{box:.1f}" for box in boxes))
     return results
 
 
-# Seed 2 is a listed miss (avegap:miss:brute_force_seed_2): codes 5 and 6 give
-# boxes of 31.0 and 31.9 ppm/C, and the routine's prediction from the ideal
-# core's curvature puts them at 32.0 and 30.0, so it picks 6.
-@pytest.mark.parametrize("seed", [pytest.param(seed, marks=pytest.mark.xfail(
-    reason="listed miss avegap:miss:brute_force_seed_2, a near tie of 0.9 ppm/C")) if seed == 2 else seed
-    for seed in BRUTE_FORCE_SEEDS])
+@pytest.mark.parametrize("seed", BRUTE_FORCE_SEEDS + END_CODE_SEEDS)
 def test_ratio_choice_equals_brute_force(brute_force_results, seed):
     chosen, boxes = brute_force_results[seed]
     best = min(range(len(boxes)), key=boxes.__getitem__)
@@ -111,10 +111,21 @@ def test_ratio_choice_equals_brute_force(brute_force_results, seed):
     assert chosen == best
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss avegap:miss:brute_force_end_code: after the gate-drive change the routine picks codes 5, 4, 5 and 3 "
+    "at seeds 1, 2, 3 and 6, so none of them reaches an end code"))
 def test_brute_force_covers_an_end_code(brute_force_results):
-    ends = [seed for seed, (chosen, _) in brute_force_results.items() if chosen in (0, calibrate.RATIO_CODES - 1)]
+    ends = [seed for seed, (chosen, _) in brute_force_results.items()
+            if seed in BRUTE_FORCE_SEEDS and chosen in (0, calibrate.RATIO_CODES - 1)]
     print(f"seeds that end at an end code: {ends}")
     assert ends
+
+
+@pytest.mark.parametrize("seed", END_CODE_SEEDS)
+def test_end_code_seed_reaches_an_end_code(brute_force_results, seed):
+    chosen, boxes = brute_force_results[seed]
+    print(f"seed {seed}: routine {chosen}, boxes " + " ".join(f"{box:.1f}" for box in boxes))
+    assert chosen in (0, calibrate.RATIO_CODES - 1)
 
 
 def test_nominal_design_calibrates_to_its_own_code(tmp_path):

@@ -1,4 +1,4 @@
-# The noise deck's figure against a hand estimate from the input pair and the resistors
+# The noise deck's figure against hand estimates of the core's devices
 
 import math
 import os
@@ -37,10 +37,11 @@ PROBES = {
     **{f"gds_{name}": f"@n.xdut.xmag.{name}.nsg13_hv_nmos[gds]" for name in VREF_SWITCHES},
 }
 
-# Mirror devices that feed the core, each with the node its cascode drives,
-# and the op-amp's NMOS load with its diode first
+# Mirror units that feed the core, each with the node its cascode drives,
+# and the op-amp's output-stage mirrors, diode first, each with the copy
 MIRROR = {"xma": "a", "xmb": "b", "xmr": "r2top"}
-LOAD = ["xm3", "xm4"]
+OTA_MIRRORS = {"xm3": "xm3c", "xmp3": "xmp3c", "xm4": "xm4c"}
+LOAD = [*OTA_MIRRORS, *OTA_MIRRORS.values()]
 
 # One sg13_hv_pmos of the input pair, alone, at XM1's terminal voltages. The
 # drain sits on a source whose current a 1-ohm transresistance turns into
@@ -50,7 +51,7 @@ PAIR_DEVICE = """pair device: one sg13_hv_pmos of the input pair at XM1's bias
 Vs s 0 {v_tail}
 Vg g 0 dc {v_a} ac 1
 Vd d 0 {v_d1}
-XM d g s s sg13_hv_pmos w=50u l=5u ng=10 m=1
+XM d g s s sg13_hv_pmos {geometry}
 Hsense out 0 Vd 1
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 .option sqrnoise
@@ -72,13 +73,15 @@ write device.raw frequency onoise_spectrum
 
 
 # Any one device of the core alone at the terminal voltages read from the run,
-# measured as the pair device is
+# measured as the pair device is. A mirror unit keeps its degeneration
+# resistor, whose top is held at the source's node voltage in the core.
 ALONE = """{name} alone: one {model} at {name}'s bias in the core
 .include {header}
 Vd d 0 {drain}
 Vg g 0 dc {gate} ac 1
-Vs s 0 {source}
+Vt t 0 {top}
 Vb b 0 {bulk}
+{degeneration}
 XM d g s b {model} {geometry}
 Hsense out 0 Vd 1
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -103,6 +106,15 @@ def instances():
     core = netlist().read_text().split(".ends")[0]
     return {words[0].lower(): words[1:] for words in map(str.split, core.splitlines())
             if words and words[0][0] in "Xx"}
+
+
+def degeneration(core, source):
+    """Terminals, model and parameters of the resistor from VDD to a source node, or None."""
+    for words in core.values():
+        if words[3] in ("rppd", "rhigh") and set(words[:2]) == {"VDD", source}:
+            top = words[0] if words[1] == source else words[1]
+            return [top, source, *words[2:]]
+    return None
 
 
 def node_voltage(node):
@@ -165,8 +177,9 @@ def runs(tmp_path_factory):
     for name in [*MIRROR, *LOAD]:
         assert name in core, f"{name} is not in {netlist()}"
         drain, gate, source, bulk, model = core[name][:5]
+        top = degeneration(core, source)[0] if degeneration(core, source) else source
         terminals.update({f"{name}_drain": node_voltage(drain), f"{name}_gate": node_voltage(gate),
-                          f"{name}_source": node_voltage(source), f"{name}_bulk": node_voltage(bulk),
+                          f"{name}_top": node_voltage(top), f"{name}_bulk": node_voltage(bulk),
                           f"{name}_ids": f"@n.xdut.{name}.n{model}[ids]"})
     for name, expression in {**PROBES, **terminals}.items():
         probes += [f"let op_{name} = {expression}", f"print op_{name}"]
@@ -180,7 +193,9 @@ def runs(tmp_path_factory):
 
     device = folder / "device"
     device.mkdir()
-    (device / "device.sp").write_text(PAIR_DEVICE.format(header=header(device), sweep=sweep.group(1), **bias))
+    geometry = " ".join(core["xm1"][5:])
+    (device / "device.sp").write_text(PAIR_DEVICE.format(header=header(device), sweep=sweep.group(1),
+                                                         geometry=geometry, **bias))
     single = ngspice(device, device / "device.sp")
     device_names, device_columns = read_raw(device / "device.raw")
     return {"figure": figures["noise_0p1_10hz_uv"], "bias": bias, "names": names, "columns": columns,
@@ -196,7 +211,9 @@ def alone(runs, tmp_path_factory):
     for name in [*MIRROR, *LOAD]:
         folder = tmp_path_factory.mktemp(name)
         model, geometry = core[name][4], " ".join(core[name][5:])
-        voltages = {terminal: bias[f"{name}_{terminal}"] for terminal in ("drain", "gate", "source", "bulk")}
+        voltages = {terminal: bias[f"{name}_{terminal}"] for terminal in ("drain", "gate", "top", "bulk")}
+        resistor = degeneration(core, core[name][2])
+        voltages["degeneration"] = f"XR t s 0 {' '.join(resistor[3:])}" if resistor else "Vs t s 0"
         (folder / "device.sp").write_text(ALONE.format(name=name, model=model, geometry=geometry,
                                                        header=header(folder), sweep=runs["sweep"], **voltages))
         single = ngspice(folder, folder / "device.sp")
@@ -226,10 +243,6 @@ def test_every_device_density_is_positive(runs):
         assert density == pytest.approx(thermal, rel=0.2), name
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "deck 79.7 uV against a hand estimate of 31.3 uV from the input pair and the resistors, 2.54x at tt: "
-    "the estimate's pair term matches the deck's pair (31.4 uV), but in the deck the mirror PMOS MB, MR and "
-    "MA carry 79 % of the noise power and the pair 15.5 %"))
 def test_deck_agrees_with_hand_estimate(runs):
     bias, single, device = runs["bias"], runs["single"], runs["device"]
     thermal_voltage = BOLTZMANN * KELVIN / CHARGE
@@ -349,9 +362,10 @@ def test_deck_agrees_with_estimate_that_counts_the_mirror(runs, alone):
           f"loop gain to VREF {gain:.3f}")
 
     # Transfer of a noise current in each mirror output to VREF. The cascode
-    # passes the noise of the device below it on to its own drain, because
-    # that device's output resistance is far above the cascode's 1/gm. With
-    # i_a, i_b and i_r the noise currents of MA, MB and MR, the mirror
+    # passes the noise of the unit below it on to its own drain, because the
+    # unit's output resistance is far above the cascode's 1/gm. With i_a, i_b
+    # and i_r the noise currents of the units MA, MB and MR, each a device
+    # and its degeneration resistor, the mirror
     # current I, the op-amp input offset v, Ra = re1 || R1A and
     # Rt = (re2 + R0_low) / k as in the first case:
     #   node a:   dVa = (dI + i_a) Ra
@@ -364,14 +378,20 @@ def test_deck_agrees_with_estimate_that_counts_the_mirror(runs, alone):
     transfer = {"xmb": gain * rt, "xma": gain * ra, "xmr": r2_low}
     print("transfer to VREF: " + ", ".join(f"{name} {value / 1e3:.1f} kohm" for name, value in transfer.items()))
 
-    # Load noise at x, referred to the input by the pair's gm. The diode XM3
-    # turns its noise into a gate voltage that XM4 copies into x with a gain
-    # gm4 / gm3, and XM4's own noise flows into x directly.
+    # Output-stage noise at the gate line, referred to the input by the pair's
+    # gm. Each diode turns its noise into a gate voltage that its copy passes
+    # on with the gain gm(copy) / gm(diode). M1's current reaches the gate
+    # line through M3 to M3C and MP3 to MP3C, M2's through M4 to M4C, so
+    # M3's noise passes both gains, M3C's and MP3's the PMOS gain, M4's the
+    # NMOS gain of its side, and each copy's own noise flows out directly.
     pair_gm = single["gm"]
-    mirror_gain = alone["xm4"]["gm"] / alone["xm3"]["gm"]
-    load = [integral(frequencies, alone["xm3"]["onoise_spectrum"]) * mirror_gain ** 2,
-            integral(frequencies, alone["xm4"]["onoise_spectrum"])]
-    print(f"pair gm {pair_gm * 1e6:.3f} uS, load mirror gain gm4 / gm3 {mirror_gain:.4f}")
+    gains = {diode: alone[copy]["gm"] / alone[diode]["gm"] for diode, copy in OTA_MIRRORS.items()}
+    passed = {"xm3": gains["xm3"] * gains["xmp3"], "xm3c": gains["xmp3"], "xmp3": gains["xmp3"],
+              "xmp3c": 1, "xm4": gains["xm4"], "xm4c": 1}
+    load = [integral(frequencies, alone[name]["onoise_spectrum"]) * gain_to_line ** 2
+            for name, gain_to_line in passed.items()]
+    print(f"pair gm {pair_gm * 1e6:.3f} uS, mirror gains " + ", ".join(f"{name} {value:.4f}"
+                                                                     for name, value in gains.items()))
 
     # Resistor noise, as in the first case
     band = frequencies[-1] - frequencies[0]
@@ -391,7 +411,7 @@ def test_deck_agrees_with_estimate_that_counts_the_mirror(runs, alone):
         "MA into a": (transfer["xma"] ** 2 * integral(frequencies, alone["xma"]["onoise_spectrum"]), ["xma"]),
         "input pair": (gain ** 2 * 2 * integral(frequencies, device["onoise_spectrum"]) / pair_gm ** 2,
                        ["xm1", "xm2"]),
-        "NMOS load": (gain ** 2 * sum(load) / pair_gm ** 2, LOAD),
+        "output-stage mirrors": (gain ** 2 * sum(load) / pair_gm ** 2, LOAD),
         **{name: (density * band, []) for name, density in resistors.items()},
     }
     names, columns = runs["names"], runs["columns"]

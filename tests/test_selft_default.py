@@ -14,13 +14,14 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 OPTRAN = "optran 1 1 1 100n 300u 0"
 NODESET = Path("schematics/bandgap_ref_nodeset.spice").resolve()
 
-# A mismatch sample at tt whose operating point ends in NaN with selft=1
+# A mismatch sample at tt whose operating point ended in NaN with selft=1
+# under the two-stage gate drive, and converges under the single-stage one
 SEEDS = [18]
 
-DECK = """operating point with selft=1, seed {seed}
+DECK = """operating point, {name}
 .include {header}
 .include {netlist}
-.option reltol=1e-4 itl1=1000 itl2=1000
+.option {options}
 .param supply=3.3
 Vdd vdd 0 {{supply}}
 Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
@@ -35,50 +36,23 @@ echo "running_vref_v = $&running"
 .end
 """
 
-
-# ngspice's transient operating point alone, which found the running state
-# with selft=1 in all 80 samples at tt and ss_cold
-TRANSIENT_OP = "optran 0 0 0 100n 300u 0"
-
-PLAIN = """operating point, {name}
-.include {header}
-.include {netlist}
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
-Vdd vdd 0 3.3
-Xdut vdd 0 vref vrefgnd iztc vdd 0 0 0 0 vdd 0 0 bandgap_ref
-Vgnd vrefgnd 0 0
-Vload iztc 0 1
-.control
-{optran}
-op
-let running = v(vref)
-echo "running_vref_v = $&running"
-.endc
-.end
-"""
+# The benches' options, and the microvolt benches' tolerances
+BENCH = "reltol=1e-4 itl1=1000 itl2=1000"
+TIGHT = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
-def kit_default(folder):
-    """The schematic netlist with every npn13G2 at the kit's selft default."""
+def npn_units(text):
+    return re.findall(r"^X\S+ .* npn13G2 .*$", text, re.M)
+
+
+def without_self_heating(folder):
+    """The schematic netlist with every npn13G2 at selft=0, for comparison."""
     text = netlist().read_text()
-    units = len(re.findall(r"npn13G2 Nx=1 selft=0$", text, re.M))
-    assert units == 9, "the schematic netlist no longer sets selft=0 on its nine npn units"
-    path = folder / "bandgap_ref_selft.spice"
-    path.write_text(re.sub(r"npn13G2 Nx=1 selft=0$", "npn13G2 Nx=1", text, flags=re.M))
+    units = npn_units(text)
+    assert len(units) == 9, f"the schematic netlist holds {len(units)} npn units, not nine"
+    path = folder / "bandgap_ref_selft0.spice"
+    path.write_text(re.sub(r"npn13G2 Nx=1$", "npn13G2 Nx=1 selft=0", text, flags=re.M))
     return path
-
-
-@pytest.mark.xfail(strict=True, reason=(
-    "with selft=1, ngspice 45 ends Newton's iteration in NaN at this sample, and gmin stepping, source "
-    "stepping and the transient fallback then fail too; the schematic keeps selft=0 (avegap:miss:selft_default)"))
-@pytest.mark.parametrize("seed", SEEDS)
-def test_operating_point_with_self_heating(tmp_path, seed):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = DECK.format(seed=seed, header=header(tmp_path, seed), netlist=kit_default(tmp_path), nodeset=NODESET)
-    value = run_op(tmp_path, "op", deck, init=[OPTRAN])
-    print(f"seed {seed}: {value:.6f} V")
-    assert 0.72 < value < 0.88
 
 
 def run_op(folder, name, deck, init=()):
@@ -95,14 +69,32 @@ def run_op(folder, name, deck, init=()):
     return float(match.group(1))
 
 
+def test_schematic_keeps_the_kit_default():
+    units = npn_units(netlist().read_text())
+    print("\n".join(units))
+    assert len(units) == 9
+    assert not [unit for unit in units if "selft" in unit]
+
+
+@pytest.mark.parametrize("seed", SEEDS)
+def test_operating_point_with_self_heating(tmp_path, seed):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = DECK.format(name=f"seed {seed}", header=header(tmp_path, seed), netlist=netlist().resolve(),
+                       options=BENCH, nodeset=NODESET)
+    value = run_op(tmp_path, "op", deck, init=[OPTRAN])
+    print(f"seed {seed}: {value:.6f} V")
+    assert 0.72 < value < 0.88
+
+
 def test_self_heating_moves_vref_little_at_tt(tmp_path):
-    """The stand-in's error: VREF with selft=1 against the schematic's selft=0, nominal tt, mid codes."""
+    """VREF with the kit's selft=1 against selft=0, nominal tt, mid codes."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     values = {}
-    for name, path in (("selft=0", netlist().resolve()), ("selft=1", kit_default(tmp_path))):
-        deck = PLAIN.format(name=name, header=header(tmp_path), netlist=path, optran=TRANSIENT_OP)
-        values[name] = run_op(tmp_path, name.replace("=", ""), deck)
+    for name, path in (("selft=0", without_self_heating(tmp_path)), ("selft=1", netlist().resolve())):
+        deck = DECK.format(name=name, header=header(tmp_path), netlist=path, options=TIGHT, nodeset=NODESET)
+        values[name] = run_op(tmp_path, name.replace("=", ""), deck, init=[OPTRAN])
     shift = (values["selft=1"] - values["selft=0"]) * 1e6
     print(f"VREF {values['selft=0']:.6f} V with selft=0, {values['selft=1']:.6f} V with selft=1, {shift:+.1f} uV")
     assert abs(shift) < 200
