@@ -1,4 +1,4 @@
-psrr: supply rejection at VREF, 10 kHz, VREF loaded with 10 pF
+psrr: supply rejection at VREF, 10 kHz to 1 MHz, VREF loaded with 10 pF
 
 * Mid codes: TRIM_MAG = 16, TRIM_RATIO = 4. The trim bits that are 1 are tied
 * to vdd and so carry the supply's ac signal: on a chip they come from logic
@@ -24,10 +24,16 @@ if abs(vrun - 0.8) gt 0.08
   quit 1
 end
 
-* One point at 10 kHz. The ratio keeps the supply's ac amplitude out of the
+* One point a frequency. The ratio keeps the supply's ac amplitude out of the
 * figure, so positive dB means rejection.
 ac lin 1 10e3 10e3
 let psrr = -db(v(vref) / v(vdd))
 echo "psrr_10khz_db = $&psrr"
+ac lin 1 100e3 100e3
+let psrr = -db(v(vref) / v(vdd))
+echo "psrr_100khz_db = $&psrr"
+ac lin 1 1e6 1e6
+let psrr = -db(v(vref) / v(vdd))
+echo "psrr_1mhz_db = $&psrr"
 .endc
 .end

@@ -17,5 +17,13 @@ let idd = -i(vdd) * 1e6
 echo "idd_ua = $&idd"
 let iout = i(vload) * 1e6
 echo "iztc_ua = $&iout"
+
+* Start-up's own current once released: the sense copy, the held copy
+* through its switch and the pull-up of the pull-down gate
+let isense = abs(@n.xdut.xms.nsg13_hv_pmos[ids])
+let ihold = abs(@n.xdut.xmsh.nsg13_hv_pmos[ids])
+let ipull = abs(@n.xdut.xmpu.nsg13_hv_pmos[ids])
+let istart = (isense + ihold + ipull) * 1e6
+echo "startup_ua = $&istart"
 .endc
 .end
