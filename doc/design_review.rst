@@ -33,7 +33,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - TC, line regulation and IZTC TC came only from the calibration command. A line figure in V/V, or a box TC divided by twice the nominal, would pass unseen.
      - serious
      - fixed_code measures VREF, box TC and line regulation with .meas at fixed codes, trimmed prints the same at the same codes, and a test holds each pair within 5% at tt. A test compares the ratio choice with a search over all eight codes.
-     - benches/fixed_code.sp (part 2) and tests/test_calibration_runs.py (part 3), which holds trimmed against fixed_code at tt at codes 16 and 4 within 5% on VREF, box TC, line regulation and IZTC box TC, and compares the ratio choice with a search over all eight codes at seeds 1, 2, 3 and 6. Seed 2 is a listed miss, avegap:miss:brute_force_seed_2. In the signoff run the tt calibration chose codes 16 and 4, and trimmed and fixed_code read 3.3238 and 3.3244 ppm/C, 0.0060572 mV/V each, and 30.922 and 30.917 ppm/C
+     - benches/fixed_code.sp (part 2) and tests/test_calibration_runs.py (part 3), which holds trimmed against fixed_code at tt at codes 16 and 4 within 5% on VREF, box TC, line regulation and IZTC box TC, and compares the ratio choice with a search over all eight codes at seeds 1, 2, 3 and 6. Seed 2 was a listed miss (a near tie of 0.9 ppm/C) until the gate-drive change, after which all four seeds agree with the search; none of the four reaches an end code any more, which is the listed miss avegap:miss:brute_force_end_code, and seed 24 (code 7) was added for that path. In the signoff run the tt calibration chose codes 16 and 4, and trimmed and fixed_code read 3.3238 and 3.3244 ppm/C, 0.0060572 mV/V each, and 30.922 and 30.917 ppm/C
    * - 5
      - With R2 in plain rppd, IZTC = VREF/R2 drifts by about -180 ppm/C once VREF is flat, so it is not a zero-TC current.
      - serious
@@ -138,3 +138,73 @@ A probe of the signed-off npn13G2 array tried each case below on a copy of the p
    * - P9
      - The array was signed off in two sizes.
      - tests/cases/npn_array_nx4.toml adds a third, signed off with the others (DRC, LVS, npn_dvbe 1.0121 to 1.0409).
+
+Gate-drive review
+-----------------
+
+Before the single-stage gate drive and the degenerated mirror units went into the schematic, a reviewer who saw only the plan, the specification, the change's description and the netlists before and after read them and ran its own ngspice decks on the kit's models, outside the project. It reported no blocker. Its netlist was an earlier version of the change (NMOS diodes 32 um by 64 um, a 56 um capacitor and MPC 1 um by 50 um). The table gives each finding and what the schematic does about it now. The figures in the last column are from ``signoff run signoff/bandgap_ref.toml`` on the schematic and from ``python3 benches/gate_drive_study.py``, both on the committed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The change's table of figures came from a scratch netlist with 1 um wide degeneration resistors and MPC 1 um by 80 um. On the proposed netlist the loop gain at 1 Hz was 56 to 57 dB, not 59 to 64 dB, and the PSRR at 100 kHz and 1 MHz about 39 dB, not 41 to 43 dB.
+     - serious
+     - Every figure now comes from the committed netlist.
+     - doc/gate_drive_study.rst (its last rows run build/netlists/bandgap_ref.spice) and the signoff run's psrr_100khz and psrr_1mhz rows
+   * - G2
+     - The block's area grows from about 20,000 um2 to about 46,000 um2 before the npn array and routing, against the 40,000 um2 goal. The capacitor could be a cap_cmim over the mirror bank, and the NMOS diodes could be smaller for about 1 uV more noise.
+     - serious
+     - The NMOS diodes went from 32 um by 64 um to 24 um by 48 um and the capacitor from 56 um to 48 um a side, for 0.9 uV more noise at ff_hot. The block stays over its area goal. Moving the gate-line capacitor to cap_cmim over the mirror bank is left to the layout.
+     - ``python3 -m avegap.area`` (27,800 um2 before, 65,700 um2 after, with its spacing factors) and the avegap:stretch:area row
+   * - G3
+     - pcas collapses to 0.17 V at ss with wcs at 125 C and 3.0 V, and at ff with bcs at 125 C and 3.0 V, where MNC leaves saturation, because MPC (1 um by 50 um) does not track the degenerated units.
+     - serious
+     - MPC is now a unit under its own degeneration resistor with 150 kOhm more (450 kOhm), fed by MNC at 2.5 uA (MND and MNC 16 um by 8 um). pcas now follows the units' drop.
+     - At tt, ss_cold, ff_hot and six crossings, each unit sits 0.20 V to 0.25 V above its saturation voltage and MNC 0.10 V to 0.82 V (operating points on the nominal models, outside CI)
+   * - G4
+     - Start-up transients with IZTC held at 1 V while VDD is still below 1 V stopped with "timestep too small" in 4 of about 110 runs, in the reviewer's own bench. The landed netlist stops the same way.
+     - serious (bench, before the change too)
+     - Not changed. The project's startup bench ramps the supply with the same 1 V load and met every limit over 40 samples at ss_cold with signoff's seeds and with seed 1225.
+     - avegap:study:crossings, which holds the crossing runs that are still to be made
+   * - G5
+     - The start-up's release point reads 88.9% at ss with bcs and -40 C, and 52.6% at ff with wcs and 125 C, against 60% to 85%. Over 40 samples at ff_hot it reads 62.0% to 69.0%. The landed netlist gives 88.4% and 51.8% at the same crossings.
+     - serious (before the change too)
+     - Not changed. The rhigh part of the sense resistor does not track R1 across the passive corners. The fix (an rppd-only sense resistor or a Vbe-like threshold) belongs to the start-up's own repair.
+     - the startup_release row at the three corners (65.1% to 72.1%); avegap:study:crossings
+   * - G6
+     - The tail cascodes MCT and MCT2 had 0.08 V above saturation at ss_cold and at ff with bcs and -40 C, and were in triode at ss with bcs and -40 C.
+     - serious
+     - The tail cascodes were removed. MT and MT2 drive the tail directly.
+     - MT sits at least 0.40 V above saturation at every corner and crossing above; psrr 53.4 to 54.4 dB
+   * - G7
+     - The trim switch gates, driven from VDD, are the largest remaining supply path: with the trim logic on a quiet rail the PSRR rises from 54 to 72 dB at 10 kHz.
+     - minor
+     - Not changed. The psrr bench keeps the trim pins on VDD, the realistic case. A quiet rail for the trim logic is a choice for the user.
+     - the psrr row, 53.4 dB or more at every corner
+   * - G8
+     - The input pair sits only 57 mV above saturation at ff_hot, and the 4 + 32 npn pair of the plan will lower Vbe by about 36 mV more.
+     - minor
+     - Not changed here. The NMOS diodes' W/L sets this margin against their noise, so the re-sizing for the 4 + 32 pair must revisit it.
+     - noted for the 4 + 32 pair; 0.06 V at ff_hot in the operating points above
+   * - G9
+     - The mirror poles of the op-amp put the loop phase at -160 to -173 deg at 100 kHz, with a gain margin of 14 to 16 dB.
+     - minor
+     - Not changed. Phase margin and settling are to be run again on the extracted netlist.
+     - the stability row, 64.1 deg or more
+   * - G10
+     - The return ratio at pgate with the inputs held leaves the tail and cascode-bias paths closed. A Tian probe at pgate agreed within 2 deg.
+     - minor
+     - Not changed.
+     - the reviewer's Tian probe
+   * - G11
+     - The op-amp's own mirrors carry 35% of the noise power, and MSH carried 1.39 uA against MS's 2.50 uA, not half.
+     - minor
+     - The hand estimate counts the op-amp's mirrors. MSH is now half a unit (8 um by 16 um) over twice the resistor.
+     - tests/test_noise_estimate.py (second case 14.74 uV against the bench's 14.89 uV); tests/test_startup_current.py (MSH 1.25 uA against 4.05 uA in all at tt)

@@ -187,9 +187,26 @@ bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the
 | TRIM_MAG[4:0] | digital input | magnitude code, static at VDD or VSS |
 | TRIM_RATIO[2:0] | digital input | PTAT/CTAT-ratio code, static at VDD or VSS |
 
-The op-amp is a two-stage Miller amplifier with a PMOS input pair of 250 um2 a device in its own well, an NMOS mirror load and an NMOS common-source second stage. Its Miller capacitor is a 50 um by 50 um cap_cmim with 200 um of rppd in series. The mirror devices are 8 um by 8 um (64 um2). The start-up copies the core current into a sense resistor that is 70% rhigh and 30% rppd, so its release point tracks the Vbe of the low-current states over temperature. An NMOS inverter with a weak pull-up drives the pull-down on the mirror gate line and a source follower that lifts the op-amp's first-stage output, so the op-amp resumes from its working point. A second, switched copy of the core current adds hysteresis once the core runs.
+The op-amp is a single-stage current-mirror amplifier whose output is the mirror gate line pgate. Its PMOS input pair (280 um by 10 um a device, bulk on its own tail in its own well) feeds two NMOS diodes of 24 um by 48 um. M4C copies M2's current out of pgate, and M3C with a PMOS mirror of 8 um by 64 um copies M1's current into it. A 48 um by 48 um sg13_hv_pmos in inversion (MCG) between pgate and VDD and the gate capacitance of the mirror units set the loop's dominant pole at pgate, and hold the mirrors' source-gate voltage when VDD moves faster than the loop can follow. Every device on pgate is one unit, a 16 um by 16 um sg13_hv_pmos under a 300 kOhm rppd degeneration resistor (0.5 um by 581 um) from VDD, so the resistor rather than the transistor sets most of the unit's current noise. The op-amp's tail is two units (5 uA). doc/gate_drive_study.rst gives the options that were tried and why this one was chosen.
+
+The start-up copies the core current into a sense resistor that is 70% rhigh and 30% rppd, so its release point tracks the Vbe of the low-current states over temperature. An NMOS inverter with a weak pull-up drives the pull-down on pgate. A second, switched copy of the core current adds hysteresis once the core runs.
+
+schematics/bandgap_ref.sch is typed out by schematics/bandgap_ref_sheet.py from the device table in that script and the resistor lengths of the sizing, with every pin joined to its net by a label. `make` writes it to build/schematics, and a [[rebuilt]] entry of signoff/bandgap_ref.toml holds the committed one equal to it, so change the device table and run the script instead of editing the sheet in xschem.
 
 The nets that the benches force or probe carry these labels, which the layout will use too: pgate (mirror gate line), pcas (cascode gate), sense (sense node), kick (pull-down gate), a and tap (op-amp inputs).
+
+### Area estimate
+
+`python3 -m avegap.area build/netlists/bandgap_ref.spice` estimates the block's area from its device list before any layout. A MOS device counts as avegap.devices draws it (diffusions, contacts, gate heads and its own well), a resistor or capacitor at its drawn width and length, and an npn13G2 unit at 6.7 um by 7.1 um. Each kind is then multiplied by a spacing factor for rings, dummies and the space to its neighbours, and the sum by 1.25 for routing:
+
+| Kind | Device area | Spacing factor | Spaced area |
+|---|---|---|---|
+| MOS | 22,165 um2 | 1.5 | 33,248 um2 |
+| resistor | 9,234 um2 | 2 | 18,467 um2 |
+| npn | 428 um2 | 2 | 856 um2 |
+| routing | | 1.25 | 65,714 um2 |
+
+The estimate is 65,700 um2 against the goal of 40,000 um2 (27,800 um2 before the gate-drive change). The input pair, the op-amp's NMOS diodes, the gate-line capacitor, the mirror units and their degeneration resistors carry the growth; doc/gate_drive_study.rst gives the cost of each option. The area row stays open until the layout is drawn.
 
 ### Trim ladders
 
@@ -244,17 +261,17 @@ The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V t
 
 ### Simulation settings
 
-The schematic instantiates the kit's npn13G2 units with selft=0, although the extracted netlist of a layout will carry the kit's default (selft=1, a thermal resistance of about 11 kK/W for Nx = 1). With selft=1, ngspice 45 can end Newton's iteration of this circuit's operating point in NaN ("The temperature limiting function received NaN"), and gmin stepping, source stepping and the transient fallback that follow then fail as well. Three ways round it were tried on the schematic, outside CI:
+The schematic instantiates the kit's npn13G2 units at the kit's self-heating default (selft=1, a thermal resistance of about 11 kK/W for Nx = 1), as the extracted netlist of a layout will carry them. Under the landed two-stage gate drive this default could not be used: ngspice 45 ended Newton's iteration of the operating point in NaN ("The temperature limiting function received NaN") in 8 of 80 samples at tt and ss_cold, and gmin stepping, source stepping and the transient fallback then failed too. Three ways round it were tried then, each a whole signoff run or an 80-sample probe, and each failed:
 
 | Attempt | Failed operating points |
 |---|---|
 | Newton from the node sets below, as the benches start | 8 of 80 (40 samples at tt and 40 at ss_cold, one op each); in a whole signoff run 9 of 43 calibrations, 3 of 40 startup samples and 1 of 40 mirror samples |
 | A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
-| ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations, because ngspice starts the first point of a DC sweep with Newton whatever optran says. The forced zero state of the startup bench was lost too, since that transient does not hold .ic |
+| ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations |
 
-Newton from the exact running state of a sample, with every one of its 175 nodes set, also ended in NaN at tt sample 18. The schematic therefore keeps selft=0 as a stand-in, and the item stays open as avegap:tool:npn_self_heating, because the layout's extracted netlist will meet it again. tests/test_selft_default.py keeps tt sample 18 as a listed miss (avegap:miss:selft_default) and measures what the stand-in leaves out: at tt and the mid codes, from the transient operating point, VREF is 0.802131 V with selft=1 against 0.802196 V with selft=0, 65 uV lower.
+Under the single-stage gate drive with degenerated units, Newton from the node sets with selft=1 found the running state in 120 of 120 samples (40 each at tt, ss_cold and ff_hot, outside CI), and a whole `signoff run signoff/bandgap_ref.toml` with selft=1 ended SIGNOFF OPEN with the same rows met as with selft=0, VREF about 65 uV lower and no other figure moved by more than 0.3 us or 0.1 ppm/C. An intermediate version of the change, with tail cascodes and MPC 1 um by 50 um, still stopped one start-up transient (tt sample 6, "Timestep too small" at Q1). The schematic therefore carries the kit's default, and tests/test_selft_default.py checks that, runs tt sample 18 (the sample that failed before) and measures the self-heating shift at tt: VREF 0.801906 V with selft=1 against 0.801971 V with selft=0, 65 uV. The sizing code's own npn units keep selft=0, since their currents are ideal and the self-heating shift is far below its resolution.
 
-The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
+The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. `python3 schematics/bandgap_ref_nodeset.py build/netlists/bandgap_ref.spice --out schematics/bandgap_ref_nodeset.spice` types it out from plain operating points at tt and 27 C, and a test holds the committed file equal to a fresh one, so run it again after any change of the schematic. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
 
 ```
 .param supply=3.3
@@ -282,7 +299,7 @@ The startup bench also sets `trtol=1`. With the default of 7, the 10 us ramp of 
 
 | Bench | Prints |
 |---|---|
-| supply | idd_ua with IZTC delivering into 1 V |
+| supply | idd_ua with IZTC delivering into 1 V, and startup_ua, the start-up's own current in the running state (sense copy, held copy and the pull-up of the pull-down gate) |
 | startup | ramp_1ms_settle_us, then running_vref_v from an operating point started where that ramp ends, then ramp_10us_settle_us and zero_state_settle_us, with kick_gate_v and the final VREF after each transient. Both ramps start from 0 V with every node set at 0 V |
 | mirror | ratio_error_pct of I(IZTC) against twice I(VREFGND) |
 | stability | phase_margin_deg of the core loop, from the return ratio at pgate with the op-amp inputs held at AC ground (Blackman) |
@@ -290,7 +307,7 @@ The startup bench also sets `trtol=1`. With the default of 7, the 10 us ramp of 
 | release | release_pct, the core current at which the start-up lets go, as a share of the running current |
 | trim | magnitude_dnl_lsb and ratio_dnl_lsb, each the lowest and the highest step in LSB of the mean step. The magnitude steps are VREF at every code, read through the tap tree in one sweep of the code. The ratio steps are V(85 C) - V(27 C) at each ratio code, one temperature sweep each. `python3 -m avegap.trim` computes the DNL from the deck's readings |
 | trimmed | the command `python3 -m avegap.calibrate`: calibrates the corner or sample, then prints vref_v (lowest and highest from -40 C to 125 C), tc_ppm, line_mv_per_v, iztc_tc_ppm, iztc_ua, ratio_code and magnitude_code |
-| psrr | psrr_10khz_db, from an ac run with the supply as the source and VREF loaded with 10 pF |
+| psrr | psrr_10khz_db, psrr_100khz_db and psrr_1mhz_db, from ac runs with the supply as the source and VREF loaded with 10 pF |
 | noise | noise_0p1_10hz_uv, the rms noise at VREF from 0.1 Hz to 10 Hz. The deck stops on a density that is nan or not positive |
 
 The trim bench reads each magnitude code through the tree rather than the ladder's nodes, because a tap that is open between the ladder and its switch leaves the ladder node at its right voltage. The planted fault tests/faults/open_trim_tap.patch opens tap 13 that way, and the trim_magnitude_dnl row catches it.
@@ -299,60 +316,63 @@ Settling is the time from the end of the ramp, or from time zero in the forced c
 
 tests/test_benches.py runs the startup bench on a stand-in whose VREF settles with a time constant of 2 us once the supply passes 2.5 V. The 10 us ramp reads 6.63 us against 6.79 us by hand (2.5 V at 7.58 us, plus tau ln 100, less the 10 us of the ramp), and the same bench with its band widened to 10% (tests/faults/startup_band_widened.patch) reads 2.13 us and fails that test.
 
-These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (SIGNOFF OPEN), before any layout, after the node set file and the startup bench's running point at the end of its 1 ms ramp were added:
+These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (SIGNOFF OPEN), before any layout, after the single-stage gate drive and the degenerated mirror units went in, with the npn units at the kit's self-heating default:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| supply, supply_mc | at most 40 uA | 30.98 uA, 30.01 uA | ff_hot at -40 C, tt sample 10 |
-| startup_ramp_10us, _mc | at most 50 us | 10.83 us, 8.87 us | ff_hot, tt sample 17 |
+| supply, supply_mc | at most 40 uA | 35.04 uA, 33.18 uA | ff_hot at -40 C, tt sample 26 |
+| startup_ramp_10us, _mc | at most 50 us | 13.39 us, 8.44 us | ss_cold, tt sample 26 |
 | startup_ramp_1ms, _mc | at most 50 us | 0 us, 0 us | every run |
-| startup_zero_state, _mc | at most 50 us | 17.88 us, 15.63 us | ss_cold, tt sample 1 |
-| startup_off, _mc | at most 0.1 V | 6.6 mV, 4.0 mV | ff_hot, tt sample 17 |
-| mirror, mirror_mc | -2% to 2% | 0.0044%, 0.79% (3 sigma) | ss_cold, tt |
-| stability (own, printed) | at least 45 deg | 69.87 deg | ss_cold |
-| startup_release (printed) | 60% to 85% | 64.3% (71.7% at tt) | ff_hot |
+| startup_zero_state, _mc | at most 50 us | 17.13 us, 13.63 us | ss_cold, tt sample 26 |
+| startup_off, _mc | at most 0.1 V | 6.6 mV, 3.9 mV | ff_hot, tt sample 36 |
+| mirror, mirror_mc | -2% to 2% | 0.0045%, 0.40% (3 sigma) | ss_cold, tt |
+| stability (own, printed) | at least 45 deg | 64.13 deg (66.72 at tt, 69.24 at ff_hot) | ss_cold |
+| startup_release (printed) | 60% to 85% | 65.2% (72.1% at tt, 70.8% at ss_cold) | ff_hot |
+| startup_current (printed) | none | 3.69 uA to 4.42 uA (4.05 at tt, 12.8% of the supply current) | the three corners |
 
 After calibration, the same run gives:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| vref, vref_mc | 0.792 V to 0.808 V | 0.7981 V to 0.8022 V; 0.7959 V to 0.8030 V | corners; 40 samples |
-| tc, tc_mc | at most 60 ppm/C | 13.65 ppm/C; 33.56 ppm/C | ff_hot; tt sample 16 |
-| line, line_mc | at most 2 mV/V | 0.0068 mV/V; 0.0075 mV/V | ss_cold; tt sample 26 |
-| trim_magnitude_dnl | -0.5 to 0.5 LSB | -0.00022 to +0.00027 LSB | ss_cold |
-| trim_ratio_dnl | -0.5 to 0.5 LSB | -0.014 to +0.015 LSB | ss_cold |
-| iztc_tc (printed) | at most 60 ppm/C | 37.39 ppm/C (30.92 at tt) | ff_hot |
-| psrr (printed) | at least 40 dB | 20.8 dB (21.1 at tt) | ff_hot |
-| noise (printed) | none | 78.3 uV to 81.6 uV (79.7 at tt) | the three corners |
+| vref, vref_mc | 0.792 V to 0.808 V | 0.7977 V to 0.8019 V; 0.7959 V to 0.8040 V | corners; 40 samples |
+| tc, tc_mc | at most 60 ppm/C | 14.88 ppm/C; 37.26 ppm/C | ff_hot; tt sample 15 |
+| line, line_mc | at most 2 mV/V | 0.188 mV/V; 0.181 mV/V | ss_cold; tt sample 24 |
+| trim_magnitude_dnl | -0.5 to 0.5 LSB | -0.00025 to +0.00023 LSB | tt |
+| trim_ratio_dnl | -0.5 to 0.5 LSB | -0.015 to +0.016 LSB | ss_cold |
+| iztc_tc (printed) | at most 60 ppm/C | 36.44 ppm/C (30.12 at tt) | ff_hot |
+| psrr (printed) | at least 40 dB | 53.43 dB (54.00 at tt, 54.39 at ff_hot) | ss_cold |
+| psrr_100khz, psrr_1mhz (printed) | none | 38.81 dB to 39.04 dB; 38.51 dB to 39.05 dB | the three corners |
+| noise (printed) | none | 12.98 uV to 17.69 uV (14.89 at tt) | the three corners |
+| noise_0p1_10hz_uv (own, printed) | at most 20 uV | 17.69 uV | ff_hot |
 
 | Corner | Ratio code | Magnitude code | Box TC | IZTC box TC |
 |---|---|---|---|---|
-| tt | 4 | 16 | 3.32 ppm/C | 30.92 ppm/C |
-| ss_cold | 4 | 13 | 7.72 ppm/C | 24.37 ppm/C |
-| ff_hot | 4 | 18 | 13.65 ppm/C | 37.39 ppm/C |
+| tt | 4 | 16 | 2.47 ppm/C | 30.12 ppm/C |
+| ss_cold | 4 | 13 | 6.78 ppm/C | 24.68 ppm/C |
+| ff_hot | 4 | 18 | 14.88 ppm/C | 36.44 ppm/C |
 
-Over the 40 samples the box TC has a median of 14.2 ppm/C and a highest of 33.6 ppm/C. The samples use ratio codes 1 to 7, 17 of them code 4, and one sample (6) ends at code 7, an end code. So the 3-bit ratio trim covers this draw of the npn13G2 spread with margin to the 60 ppm/C limit, and what is left is mostly the half step of the ratio trim. The PSRR misses its goal: the supply-to-VREF gain rises 20 dB a decade from -100 dB at 1 Hz, so the loop gain has run out well below 10 kHz.
+Over the 40 samples the box TC has a median of 17.5 ppm/C and a highest of 37.3 ppm/C. The samples use ratio codes 2 to 7, nine of them code 4, and one sample (24) ends at code 7, an end code. So the 3-bit ratio trim covers this draw of the npn13G2 spread with margin to the 60 ppm/C limit, and what is left is mostly the half step of the ratio trim. The line regulation is about 25 times that of the landed two-stage op-amp (0.0068 mV/V), because the single stage has about 60 dB of loop gain at 1 Hz against 107 dB, and it stays a tenth of its limit.
 
 IZTC is trimmed for its temperature coefficient only. Its value follows the rppd sheet resistance, which no trim corrects, and it moves with the ratio code that the calibration picks. The same run gives, at 27 C and 3.3 V after calibration (iztc_ua of the trimmed bench):
 
 | Where | IZTC |
 |---|---|
-| tt | 5.000 uA |
-| ss_cold (rppd wcs) | 4.569 uA |
-| ff_hot (rppd bcs) | 5.538 uA |
-| 40 samples at tt | 4.913 uA to 5.142 uA, mean 5.011 uA, sigma 0.052 uA |
+| tt | 4.998 uA |
+| ss_cold (rppd wcs) | 4.567 uA |
+| ff_hot (rppd bcs) | 5.536 uA |
+| 40 samples at tt | 4.943 uA to 5.063 uA, mean 5.000 uA, sigma 0.034 uA |
 
-The supply bench reads the same at the mid codes (4.569, 5.000 and 5.537 uA at 27 C), and within 0.7% of those from -40 C to 125 C. So a user of IZTC, and the bias bank that copies it, must allow for -8.6% to +10.8% about 5 uA over the corners, and for about 1% sigma between chips.
+The supply bench reads the same at the mid codes (4.567, 4.998 and 5.536 uA at 27 C and 3.6 V), and within 0.6% of those from -40 C to 125 C. So a user of IZTC, and the bias bank that copies it, must allow for -8.6% to +10.7% about 5 uA over the corners, and for about 0.7% sigma between chips.
 
 At the drawn mid codes, before calibration, the fixed_code bench in the same run gives:
 
 | Corner | VREF at 27 C | Box TC | IZTC box TC | Line |
 |---|---|---|---|---|
-| tt | 0.8022 V | 3.32 ppm/C | 30.92 ppm/C | 0.0061 mV/V |
-| ss_cold | 0.8135 V | 5.68 ppm/C | 24.37 ppm/C | 0.0069 mV/V |
-| ff_hot | 0.7909 V | 12.71 ppm/C | 37.39 ppm/C | 0.0051 mV/V |
+| tt | 0.8019 V | 2.47 ppm/C | 30.12 ppm/C | 0.154 mV/V |
+| ss_cold | 0.8132 V | 4.77 ppm/C | 24.67 ppm/C | 0.191 mV/V |
+| ff_hot | 0.7906 V | 13.94 ppm/C | 36.44 ppm/C | 0.121 mV/V |
 
-tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (3.32 against 2.42 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Seed 2 is a listed miss: codes 5 and 6 give 31.04 and 31.94 ppm/C, and the routine picks 6. tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, gives 31.3 uV, 2.54 times below the bench, and stays a listed miss, because the PMOS mirror gives 79% of the noise power. The second adds every device above 5% of the bench's split, each device's drain noise taken from the kit's model for that device alone at its operating point and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the NMOS load referred by the pair's gm), and gives 79.23 uV against the bench's 79.70 uV. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
+tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (2.47 against 1.91 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Since the gate-drive change none of those seeds ends at an end code (they pick 5, 4, 5 and 3), which is the listed miss avegap:miss:brute_force_end_code, so seed 24, whose routine picks code 7 as the search does, was added as a case of its own. tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, reads 9.06 uV against the bench's 14.89 uV, 1.64 times below and within the factor of 2, because the pair now gives 37% of the noise power. The second adds the mirror units MB, MR and MA and the op-amp's output-stage mirrors (M3, M3C, MP3, MP3C, M4, M4C), each device's drain noise taken from the kit's model for that device alone at its operating point (a mirror unit with its degeneration resistor) and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the op-amp's mirrors referred to the input by the pair's gm), and reads 14.74 uV against the bench's 14.89 uV. tests/test_psrr_transient.py puts a 10 mV, 10 kHz ripple on VDD at tt and reads VREF's ripple after 1 ms of settling: 19.95 uV, or 54.00 dB, against the psrr bench's 54.00 dB. tests/test_startup_current.py holds startup_ua to the current of the sense resistor RS1 plus the pull-up, by Kirchhoff's law at the sense node. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
 
 The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
@@ -361,10 +381,10 @@ The rows stay on signoff/pending until the layout is drawn, because signoff meet
 | Folder | Contents |
 |---|---|
 | avegap/ | the Python package |
-| schematics/ | schematics and the scripts that type out regular netlists |
+| schematics/ | the reference's schematic and node sets and the scripts that type them out, the trim ladders, and the scripts that type out the arrays' netlists |
 | benches/ | ngspice decks |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | unit tests, cases (tests/cases), planted faults (tests/faults) |
-| doc/ | design review table and CI timing |
+| doc/ | design review table, the gate-drive study and CI timing |
 
 GDS, waveforms and extraction output stay in build/ and are never committed.
