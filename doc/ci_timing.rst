@@ -15,13 +15,13 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (sizing, trim ladder views, fifteen primitive layouts and all netlists)
+   * - ``make all`` (sizing, trim ladder views, the reference's schematic, fifteen primitive layouts and all netlists)
      - none set
-     - 15 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
-   * - Unit tests (366 tests and 3 listed misses, among them the calibration sessions, the 80 mismatch runs of the MOS benches, the fault patches applied to copies and the three self-heating runs)
+     - 14 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
+   * - Unit tests (409 tests and 1 listed miss, among them the calibration sessions with five brute-force seeds, the 80 mismatch runs of the MOS benches, the fault patches applied to copies, the noise estimates and the 2 ms ripple transient)
      - none set
-     - 176 s
+     - 162 s
      - same run
    * - Own layout checks (``make checks``, fifteen layouts)
      - none set
@@ -65,15 +65,15 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, at each corner
    * - startup, 3 corners and 40 samples, three transients each
      - under 20 s each
-     - 6.8 s a run (ss_cold), the 1 ms ramp first and the running point from its end
-     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, after the third review's repairs
+     - 7.1 s a run (ss_cold), the 1 ms ramp first and the running point from its end
+     - one ngspice run of the deck that ``signoff run signoff/bandgap_ref.toml`` wrote, after the gate-drive change
    * - mirror, 3 corners and 40 samples
      - under 2 s each
      - 0.17 s to 0.44 s a run
      - one ngspice run of the deck that ``signoff run`` wrote, before the trim ladders
    * - stability, 3 corners
      - under 2 s each
-     - 0.55 s a run (ss_cold)
+     - 0.38 s a run (ss_cold), after the gate-drive change
      - same method as startup
    * - fixed_code, 3 corners
      - under 2 s each
@@ -91,9 +91,9 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - under 10 s each
      - 4.0 s at tt, about 4 s to 7 s a sample when eight run at once
      - ``python3 -m avegap.calibrate`` in the run folder that ``signoff run`` wrote; samples from runs outside signoff
-   * - psrr and noise, 3 corners
+   * - psrr (three frequencies) and noise, 3 corners
      - under 2 s each
-     - 0.61 s and 0.53 s a run (ss_cold)
+     - 0.47 s and 0.33 s a run (ss_cold), after the gate-drive change
      - same method as startup
    * - open_trim_tap fault (netlist rebuild and the trim bench)
      - under 10 minutes for all faults
@@ -101,19 +101,19 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - faults check of ``signoff run signoff/bandgap_ref.toml``
    * - Unit tests of the calibration (tests/test_calibration_runs.py)
      - none set
-     - about 2 minutes, most of it the brute-force search over four seeds and the continuous-ratio search
+     - about 2 minutes, most of it the brute-force search over five seeds and the continuous-ratio search
      - ``python3 -m pytest tests/test_calibration_runs.py``
    * - ``signoff run signoff/bandgap_ref.toml``, schematic only
      - none set
-     - 3 minutes 40 s (23 minutes of CPU time)
-     - the command on an 8-core machine, with trimmed, trim, psrr, noise and the open_trim_tap fault, after the third review's repairs
+     - 3 minutes 0 s (spec check 150 s, faults 29 s)
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 433 s, of which 237 s for ``make signoff`` on both configurations
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
+     - 392 s, of which 210 s for ``make signoff`` on both configurations
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
-     - 917 s: unit tests 201 s, ``make signoff`` 696 s, of which the primitives' spec check took 46 s and the bandgap_ref spec check 570 s
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the third review's repairs
+     - 848 s: unit tests 201 s, ``make signoff`` 625 s, of which the primitives' spec check took 43 s and the bandgap_ref spec check 531 s
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
