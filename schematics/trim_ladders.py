@@ -66,6 +66,12 @@ class Sheet:
         return "\n".join(self.lines) + "\n"
 
 
+def positive_lengths(lengths):
+    """True when every length is a number above zero, not a bool or a string."""
+    return all(isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0
+               for length in lengths)
+
+
 def tree(sheet, taps, bits, root, x0):
     """A binary tree of NMOS switches from the taps to the root, bit 0 at the leaves."""
     nodes = list(taps)
@@ -158,8 +164,7 @@ def main(argv=None):
         if len(ratio["segments"]) != 7:
             raise ValueError(f"ratio_ladder.segments holds {len(ratio['segments'])} lengths, not 7")
         lengths = [*ratio["segments"], ratio["bottom"], magnitude["segment"], magnitude["bottom"], magnitude["rhigh"]]
-        if not all(isinstance(length, (int, float)) and not isinstance(length, bool) and length > 0
-                   for length in lengths):
+        if not positive_lengths(lengths):
             raise ValueError("every ladder length must be a positive number")
     except KeyError as error:
         sys.exit(f"error: {args.sizing}: no {error.args[0]}")
