@@ -22,7 +22,8 @@ HOT = 125.0
 
 DESIGN_CURRENT = 2.5e-6
 VREF_TARGET = 0.800
-UNITS = 8
+Q1_UNITS = 4
+Q2_UNITS = 32
 R1A_EXCESS = 1.03
 WIDTH_UM = 1.0
 
@@ -32,8 +33,19 @@ RATIO_CODES = 8
 RATIO_NOMINAL_CODE = 4
 CALIBRATION_LOW = 27.0
 CALIBRATION_HIGH = 85.0
-OPAMP_DEVICE_AREA = 250.0
 RUNNING_WINDOW = 0.20
+
+# The op-amp's devices as the schematic draws them (w and l in um, fingers),
+# each at the current of one side of its two-unit tail
+OPAMP_PAIR = ("pmos", 280.0, 10.0, 28)
+OPAMP_MIRRORS = {"nmos": ("nmos", 24.0, 48.0, 6), "pmos": ("pmos", 8.0, 64.0, 2)}
+OPAMP_NMOS_MIRRORS = 2
+OPAMP_CURRENT = DESIGN_CURRENT
+GM_STEP = 1.02
+
+# Ideal-core copies that probe the PTAT share at each passive and npn corner
+CORNERS = ("typ", "wcs", "bcs")
+PTAT_PROBE = 0.02
 
 MODELS = "libs.tech/ngspice/models"
 OSDI = "libs.tech/ngspice/osdi"
@@ -48,6 +60,12 @@ NPN_CURRENTS = (0.5e-6, 0.7e-6, 1.0e-6, 1.4e-6, 2.0e-6)
 FIT_LENGTHS = (20.0, 200.0)
 FIT_VOLTAGE = 0.1
 SETTLE_STEPS = 3
+
+# Temperature steps in C of the sweeps from 27 C to 125 C and to -40 C. The
+# search and the corner probes take the coarse grid, which moves a box by
+# under 0.01 ppm/C, and the drawn design the fine one.
+FINE_STEPS = (1, -1)
+COARSE_STEPS = (7, -6.7)
 SEARCH_POINTS = 9
 SEARCH_ROUNDS = 4
 RUN_TIMEOUT = 60
@@ -73,11 +91,12 @@ class Models:
         models = self.root / MODELS
         self.hbt = models / "cornerHBT.lib"
         self.res = models / "cornerRES.lib"
+        self.mos = models / "cornerMOShv.lib"
         self.resistors = models / "resistors_mod.lib"
         self.npn_mismatch = models / "sg13g2_hbt_mod_mismatch.lib"
         self.mos_mismatch = models / "sg13g2_moshv_mismatch.lib"
         self.osdi = [self.root / OSDI / name for name in OSDI_FILES]
-        needed = [self.hbt, models / "sg13g2_hbt_mod.lib", self.res, self.resistors,
+        needed = [self.hbt, models / "sg13g2_hbt_mod.lib", self.res, self.resistors, self.mos,
                   self.npn_mismatch, self.mos_mismatch, *self.osdi]
         for path in needed:
             if not path.is_file():
@@ -146,12 +165,18 @@ def read_area_sigma(path):
     return number(match.group(2).strip(), path, "the qarea sigma")
 
 
-def read_pmos_mismatch(path):
-    """The Vt mismatch coefficient of sg13_hv_pmos in V um."""
-    match = re.search(r"^\.param\s+sg13g2_hv_pmos_delvto_mm\s*=\s*(\S+)", read_text(path), re.M | re.I)
-    if not match:
-        raise KitError(f"{path} has no sg13g2_hv_pmos_delvto_mm")
-    return number(match.group(1), path, "sg13g2_hv_pmos_delvto_mm")
+def read_mos_mismatch(path):
+    """Vt (V um) and current-factor (um) mismatch coefficients of sg13_hv_nmos and sg13_hv_pmos."""
+    text = read_text(path)
+    coefficients = {}
+    for device in ("nmos", "pmos"):
+        for key in ("delvto", "factuo"):
+            name = f"sg13g2_hv_{device}_{key}_mm"
+            match = re.search(r"^\.param\s+" + name + r"\s*=\s*(\S+)", text, re.M | re.I)
+            if not match:
+                raise KitError(f"{path} has no {name}")
+            coefficients[device, key] = number(match.group(1), path, name)
+    return coefficients
 
 
 # Hand figures
@@ -161,7 +186,7 @@ def thermal_voltage(celsius=ROOM):
 
 
 def vt_ln8(celsius=ROOM):
-    return thermal_voltage(celsius) * math.log(UNITS)
+    return thermal_voltage(celsius) * math.log(Q2_UNITS / Q1_UNITS)
 
 
 def rhigh_fraction(coefficients):
@@ -195,20 +220,34 @@ def check_running(temperatures, values, reference, run):
                                   f"{reference:.4f} V at 27 C, so the core left its running state")
 
 
-def trim_ranges(npn_typ, npn_corners, area_sigma, pmos_mismatch):
-    """Ratio and magnitude trim ranges as fractions, with the terms behind the ratio range."""
+def npn_spread(npn, area_sigma, q1_units, q2_units):
+    """dVbe sigma in V of a pair whose every unit has its own area error.
+
+    An area error d moves Vbe by about the slope of Vbe against ln I times d,
+    and the slope is the simulated one, so the model's nf is in it.
+    """
+    return npn["vbe_per_ln"] * area_sigma * math.sqrt(1 / q1_units + 1 / q2_units)
+
+
+def trim_ranges(npn_typ, corner_shifts, drift, area_sigma, q1_units=Q1_UNITS, q2_units=Q2_UNITS):
+    """Ratio and magnitude trim ranges as fractions, with the terms behind the ratio range.
+
+    corner_shifts holds the flattest PTAT share at each corner less that at
+    tt, and drift the sigma of the op-amp offset's change over temperature as
+    a share of dVbe's. A constant offset only moves the magnitude code.
+    """
     dvbe = npn_typ["dvbe"]
-    npn = thermal_voltage() * area_sigma * math.sqrt(1 + 1 / UNITS) / dvbe
-    offset = math.sqrt(2) * pmos_mismatch / math.sqrt(OPAMP_DEVICE_AREA) / dvbe
-    corner = max(abs(other["dvbe"] - dvbe) for other in npn_corners) / dvbe
-    ratio = math.floor((3 * math.hypot(npn, offset) + corner) * 1000 + 0.5) / 1000
+    npn = npn_spread(npn_typ, area_sigma, q1_units, q2_units) / dvbe
+    corner = max(abs(shift) for shift in corner_shifts)
+    ratio = math.floor((3 * math.hypot(npn, drift) + corner) * 1000 + 0.5) / 1000
 
     # The nominal design sits on a code, so a half step past the shorter side
     # must still reach the range
     step = ratio / (RATIO_CODES - 1 - RATIO_NOMINAL_CODE + 0.5)
     return {
         "npn_sigma": npn,
-        "offset_sigma": offset,
+        "npn_sigma_1x8": npn_spread(npn_typ, area_sigma, 1, 8) / dvbe,
+        "offset_drift": drift,
         "corner_shift": corner,
         "ratio_range": ratio,
         "ratio_step": step,
@@ -233,11 +272,12 @@ class Ngspice:
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
         self.runs = 0
 
-    def run(self, name, title, body, outputs, corner="hbt_typ"):
-        """Run one deck and return its wrdata tables, each a dict of columns."""
+    def run(self, name, title, body, outputs, corner="typ", mos=False):
+        """Run one deck at an npn and passive corner (typ, wcs or bcs) and return its wrdata tables."""
         deck = [f"{name}: {title}",
-                f".lib {self.models.hbt} {corner}",
-                f".lib {self.models.res} res_typ",
+                f".lib {self.models.hbt} hbt_{corner}",
+                f".lib {self.models.res} res_{corner}",
+                *([f".lib {self.models.mos} mos_tt"] if mos else []),
                 SOLVER_OPTIONS,
                 *body,
                 ".control",
@@ -291,15 +331,16 @@ def resistor(name, plus, minus, kind, length):
     return f"{name} {plus} {minus} 0 {kind} w={WIDTH_UM:g}e-6 l={length:.4f}e-6 m=1 b=0"
 
 
-def measure_npn(spice, corner):
-    """Vbe of one unit and dVbe of the 1:8 pair at equal currents, with slopes at 27 C."""
+def measure_npn(spice, corner, units=(Q1_UNITS, Q2_UNITS)):
+    """Vbe of the Q1 group and dVbe against the Q2 group at equal currents, with slopes at 27 C."""
+    q1_units, q2_units = units
     body, vectors = [], []
     for index, current in enumerate(NPN_CURRENTS):
-        body += [f"I{index}a 0 a{index} {current:g}", npn_unit(f"XQ1_{index}", f"a{index}"),
-                 f"I{index}b 0 q{index} {current:g}"]
-        body += [npn_unit(f"XQ2_{index}_{unit}", f"q{index}") for unit in range(1, UNITS + 1)]
+        body += [f"I{index}a 0 a{index} {current:g}", f"I{index}b 0 q{index} {current:g}"]
+        body += [npn_unit(f"XQ1_{index}_{unit}", f"a{index}") for unit in range(1, q1_units + 1)]
+        body += [npn_unit(f"XQ2_{index}_{unit}", f"q{index}") for unit in range(1, q2_units + 1)]
         vectors += [f"v(a{index})", f"v(q{index})"]
-    tables = spice.run(f"npn_{corner}", "diode-connected npn13G2, one unit and eight, at equal currents",
+    tables = spice.run(f"npn_{corner}", f"diode-connected npn13G2, {q1_units} units and {q2_units}, at equal currents",
                        body, [(f"dc temp {ROOM - 1:g} {ROOM + 1:g} 1", f"npn_{corner}", vectors)], corner)
     table = tables[f"npn_{corner}"]
     temperatures = table["temp-sweep"]
@@ -319,8 +360,11 @@ def at_current(points, current):
     """npn figures at one current, linear in ln I between the simulated currents."""
     for lower, upper in zip(points, points[1:]):
         if lower["current"] <= current <= upper["current"]:
-            share = math.log(current / lower["current"]) / math.log(upper["current"] / lower["current"])
-            return {key: lower[key] + share * (upper[key] - lower[key]) for key in lower}
+            span = math.log(upper["current"] / lower["current"])
+            share = math.log(current / lower["current"]) / span
+            figures = {key: lower[key] + share * (upper[key] - lower[key]) for key in lower}
+            figures["vbe_per_ln"] = (upper["vbe"] - lower["vbe"]) / span
+            return figures
     raise SimulationError(f"the npn current {current * 1e6:.3f} uA lies outside the simulated "
                           f"{NPN_CURRENTS[0] * 1e6:g} to {NPN_CURRENTS[-1] * 1e6:g} uA")
 
@@ -485,14 +529,15 @@ def calibration_targets(temperatures, values):
 def core_copy(index, lengths, npn):
     """One copy of the core with an ideal mirror and op-amp, nodes suffixed by its index."""
     node = {name: f"{name}{index}" for name in ("a", "qa", "b", "tap", "qb", "ctrl", "r2top", "vref", "r2h")}
+    q1_units, q2_units = npn["units"]
     lines = [
         f"Vq{index} {node['a']} {node['qa']} 0",
-        npn_unit(f"XQ1_{index}", node["qa"]),
+        *(npn_unit(f"XQ1_{index}_{unit}", node["qa"]) for unit in range(1, q1_units + 1)),
         resistor(f"XR1A_{index}", node["a"], "0", "rppd", lengths["r1a"]),
         resistor(f"XR1B_{index}", node["b"], "0", "rppd", lengths["r1b"]),
         resistor(f"XR0U_{index}", node["b"], node["tap"], "rppd", lengths["r0u"]),
         resistor(f"XR0L_{index}", node["tap"], node["qb"], "rppd", lengths["r0l"]),
-        *(npn_unit(f"XQ2_{index}_{unit}", node["qb"]) for unit in range(1, UNITS + 1)),
+        *(npn_unit(f"XQ2_{index}_{unit}", node["qb"]) for unit in range(1, q2_units + 1)),
         f"Eamp{index} {node['ctrl']} 0 {node['a']} {node['tap']} {LOOP_GAIN:g}",
         f"Ga{index} 0 {node['a']} {node['ctrl']} 0 {MIRROR_GM:g}",
         f"Gb{index} 0 {node['b']} {node['ctrl']} 0 {MIRROR_GM:g}",
@@ -542,12 +587,12 @@ def core_currents(spice, name, designs, npn):
     return [check_current(MIRROR_GM * table[f"v(ctrl{index})"][0], name) for index in range(len(designs))]
 
 
-def sweep_core(spice, name, designs, npn):
+def sweep_core(spice, name, designs, npn, corner="typ", steps=FINE_STEPS):
     """Sweep each core copy outwards from 27 C and return its current, VREF and box TC."""
     body, vectors = core_deck(designs, npn)
-    outputs = [(f"dc temp {ROOM:g} {HOT:g} 1", f"{name}_hot", vectors),
-               (f"dc temp {ROOM:g} {COLD:g} -1", f"{name}_cold", vectors)]
-    tables = spice.run(name, "current-mode bandgap core from -40 C to 125 C", body, outputs)
+    outputs = [(f"dc temp {ROOM:g} {HOT:g} {steps[0]:g}", f"{name}_hot", vectors),
+               (f"dc temp {ROOM:g} {COLD:g} {steps[1]:g}", f"{name}_cold", vectors)]
+    tables = spice.run(name, "current-mode bandgap core from -40 C to 125 C", body, outputs, corner)
     hot, cold = tables[f"{name}_hot"], tables[f"{name}_cold"]
     temperatures = hot["temp-sweep"] + cold["temp-sweep"][1:]
     if abs(temperatures[0] - ROOM) > 1e-6 or max(temperatures) < HOT - 1e-6 or min(temperatures) > COLD + 1e-6:
@@ -574,7 +619,7 @@ def settle(spice, name, cores, npn, ratio_step, fraction, fits):
             core.r0l *= current / DESIGN_CURRENT
 
     designs = [core.lengths(ratio_step, fraction, fits) for core in cores]
-    results = sweep_core(spice, f"{name}_sweep", designs, npn)
+    results = sweep_core(spice, f"{name}_sweep", designs, npn, steps=COARSE_STEPS)
     for core, result in zip(cores, results):
         core.r0l *= result.current / DESIGN_CURRENT
         core.r2 *= VREF_TARGET / result.vref_middle
@@ -599,33 +644,137 @@ def search(spice, npn, ratio_step, fraction, fits, bounds):
     return cores[best]
 
 
+# Terms of the ratio trim range
+
+def probe_lengths(core, ratio_step, fraction, fits, share):
+    """Drawn lengths with the sensed tap of R0 moved so that the PTAT current grows by share."""
+    ohms = core.resistances(ratio_step, fraction)
+    kind, below = ohms["r0l"]
+    moved = below / (1 + share)
+    ohms["r0l"] = (kind, moved)
+    ohms["r0u"] = (kind, ohms["r0u"][1] + below - moved)
+    return {name: drawn_length(name, kind, value, fits) for name, (kind, value) in ohms.items()}
+
+
+def flattest_share(first, second, probe=PTAT_PROBE):
+    """The PTAT share, as a fraction of the drawn one, at which the VREF curve of a core is flattest.
+
+    first is the drawn core and second the same core with probe more PTAT
+    current. The linear term of the curve moves in proportion to the share,
+    so the share that gives the flattest slope for the drawn curvature follows.
+    """
+    drawn, a2, a3 = curve_fit(first.temperatures, first.vref)
+    probed = curve_fit(second.temperatures, second.vref)[0]
+    if probed == drawn:
+        raise SimulationError("the linear term of VREF does not move with the PTAT share")
+    return (flattest_slope(a2, a3) - drawn) / ((probed - drawn) / probe)
+
+
+def corner_shifts(spice, core, ratio_step, fraction, fits, npn):
+    """Flattest PTAT share of the ideal core at each npn and passive corner, and its shift from typ."""
+    designs = [probe_lengths(core, ratio_step, fraction, fits, share) for share in (0.0, PTAT_PROBE)]
+    flattest = {}
+    for corner in CORNERS:
+        first, second = sweep_core(spice, f"corner_{corner}", designs, npn, corner, COARSE_STEPS)
+        flattest[corner] = flattest_share(first, second)
+        print(f"flattest PTAT share at {corner}: {flattest[corner] * 100:+.3f} %", flush=True)
+    return {corner: share - flattest["typ"] for corner, share in flattest.items()}
+
+
+def gm_over_id(spice):
+    """gm/Id in 1/V of each op-amp device kind at its current, at -40 C, 27 C and 125 C."""
+    devices = {"pair": OPAMP_PAIR, **OPAMP_MIRRORS}
+    body, vectors = [], []
+    for name, (kind, width, length, fingers) in devices.items():
+        geometry = f"sg13_hv_{kind} w={width:g}u l={length:g}u ng={fingers}"
+        for step, current in (("low", OPAMP_CURRENT / GM_STEP), ("high", OPAMP_CURRENT * GM_STEP)):
+            node = f"{name}_{step}"
+            body.append(f"I{node} 0 {node} {current:g}")
+            if kind == "nmos":
+                body.append(f"XM{node} {node} {node} 0 0 {geometry}")
+            else:
+                body.append(f"XM{node} 0 0 {node} {node} {geometry}")
+            vectors.append(f"v({node})")
+    table = spice.run("opamp_devices", "op-amp devices, diode-connected, at two currents", body,
+                      [(f"dc temp {COLD:g} {HOT:g} 1", "opamp_devices", vectors)], mos=True)["opamp_devices"]
+
+    figures = {}
+    for celsius in (COLD, ROOM, HOT):
+        row = next((index for index, value in enumerate(table["temp-sweep"]) if abs(value - celsius) < 1e-6), None)
+        if row is None:
+            raise SimulationError(f"ngspice run opamp_devices has no point at {celsius:g} C")
+        for name in devices:
+            spread = table[f"v({name}_high)"][row] - table[f"v({name}_low)"][row]
+            if not spread > 0:
+                raise SimulationError(f"ngspice run opamp_devices: {name} does not open with its current")
+            figures[name, celsius] = 2 * math.log(GM_STEP) / spread
+    return figures
+
+
+def opamp_offset(gmid, mismatch, dvbe_slope):
+    """Constant op-amp offset sigma in V, and the sigma of its drift as a share of dVbe's, -40 C to 125 C.
+
+    Each mirror of the output stage adds its Vt mismatch times gm/Id(mirror)
+    over gm/Id(pair), and every current-factor mismatch adds itself over
+    gm/Id(pair). The pair's own Vt mismatch is the same at every temperature,
+    so it only moves the magnitude code.
+    """
+    def pelgrom(kind, key, width, length, count=1):
+        return math.sqrt(2 * count) * mismatch[kind, key] / math.sqrt(width * length)
+
+    kind, width, length, _ = OPAMP_PAIR
+    pair_vt, pair_beta = pelgrom(kind, "delvto", width, length), pelgrom(kind, "factuo", width, length)
+    mirrors = []
+    for name, (kind, width, length, _) in OPAMP_MIRRORS.items():
+        count = OPAMP_NMOS_MIRRORS if name == "nmos" else 1
+        mirrors.append((name, pelgrom(kind, "delvto", width, length, count),
+                        pelgrom(kind, "factuo", width, length, count)))
+
+    def referred(celsius):
+        pair = gmid["pair", celsius]
+        vt = [sigma * gmid[name, celsius] / pair for name, sigma, _ in mirrors]
+        beta = [sigma / pair for sigma in [pair_beta] + [beta for _, _, beta in mirrors]]
+        return vt, beta
+
+    vt, beta = referred(ROOM)
+    constant = math.sqrt(pair_vt ** 2 + sum(value ** 2 for value in vt + beta))
+    (vt_cold, beta_cold), (vt_hot, beta_hot) = referred(COLD), referred(HOT)
+    change = math.sqrt(sum((hot - cold) ** 2 for hot, cold in zip(vt_hot + beta_hot, vt_cold + beta_cold)))
+    return constant, change / (dvbe_slope * (HOT - COLD))
+
+
 # Sizing
 
-def size(models):
+def size(models, units=(Q1_UNITS, Q2_UNITS)):
     """Run the whole sizing and return every figure of the report."""
     coefficients = read_resistor_tc(models.resistors)
     area_sigma = read_area_sigma(models.npn_mismatch)
-    pmos_mismatch = read_pmos_mismatch(models.mos_mismatch)
+    mismatch = read_mos_mismatch(models.mos_mismatch)
     fraction = rhigh_fraction(coefficients)
     tc1 = coefficients["rppd"][0]
 
     with tempfile.TemporaryDirectory(prefix="avegap_sizing_") as folder:
         spice = Ngspice(models, folder)
 
-        # Characterise the pair at three corners and the resistors
-        print("measuring npn13G2 at hbt_typ, hbt_wcs and hbt_bcs, and rppd and rhigh at res_typ", flush=True)
-        corners = {corner: measure_npn(spice, corner) for corner in ("hbt_typ", "hbt_wcs", "hbt_bcs")}
+        # Characterise the pair at three corners, the resistors and the op-amp's devices
+        print(f"measuring {units[0]} + {units[1]} npn13G2 units at hbt_typ, hbt_wcs and hbt_bcs, rppd and rhigh "
+              f"at res_typ, and the op-amp's devices at mos_tt", flush=True)
+        corners = {corner: measure_npn(spice, corner, units) for corner in CORNERS}
         fits = measure_resistors(spice)
+        gmid = gm_over_id(spice)
 
-        def pair_at(current):
-            npn = at_current(corners["hbt_typ"], current)
-            others = [at_current(corners[name], current) for name in ("hbt_wcs", "hbt_bcs")]
-            return npn, trim_ranges(npn, others, area_sigma, pmos_mismatch)
+        def pair_at(current, shifts):
+            npn = dict(at_current(corners["typ"], current), units=units)
+            constant, drift = opamp_offset(gmid, mismatch, npn["dvbe_slope"])
+            trim = trim_ranges(npn, [shifts[corner] for corner in CORNERS], drift, area_sigma, *units)
+            trim["offset_sigma"] = constant / npn["dvbe"]
+            return npn, trim
 
-        # Size at 1 uA in Q1 first, and again at the Q1 current found if that moves the ratio trim
-        current = 1e-6
-        for attempt in (1, 2):
-            npn, trim = pair_at(current)
+        # Size at 1 uA in Q1 with no corner term first, then again with the
+        # corner shifts of that design until the ratio trim stays put
+        current, shifts = 1e-6, {corner: 0.0 for corner in CORNERS}
+        for attempt in (1, 2, 3):
+            npn, trim = pair_at(current, shifts)
             estimate = first_order_ratio(npn, tc1)
             core = search(spice, npn, trim["ratio_step"], fraction, fits, (estimate / 2, estimate * 1.5))
 
@@ -635,22 +784,24 @@ def size(models):
             current = result.q1_current
             print(f"drawn lengths: {result.current * 1e6:.4f} uA, Q1 at {current * 1e6:.3f} uA, "
                   f"box {result.box_tc:.2f} ppm/C", flush=True)
-            if pair_at(current)[1]["ratio_range"] == trim["ratio_range"]:
+            shifts = corner_shifts(spice, core, trim["ratio_step"], fraction, fits, npn)
+            if pair_at(current, shifts)[1]["ratio_range"] == trim["ratio_range"]:
                 break
         else:
-            raise SimulationError("the ratio trim range moves with the Q1 current it sets")
+            raise SimulationError("the ratio trim range moves with the design it sets")
         runs = spice.runs
 
     if abs(result.current / DESIGN_CURRENT - 1) > 1e-3 or abs(result.vref_middle / VREF_TARGET - 1) > 1e-3:
         raise SimulationError(f"ngspice run design{attempt} settled at {result.current * 1e6:.4f} uA and "
                               f"{result.vref_middle:.4f} V, not at the design point")
-    npn, trim = pair_at(result.q1_current)
+    npn, trim = pair_at(result.q1_current, shifts)
+    trim["shifts"] = shifts
     kinds = {name: kind for name, (kind, _) in core.resistances(trim["ratio_step"], fraction).items()}
     ladders = core.ladders(trim["ratio_step"], fraction, fits, digits=2)
     targets = calibration_targets(result.temperatures, result.vref)
     targets["tap_slopes"] = tap_slopes(ladders["magnitude"], fits, coefficients)
     return {
-        "coefficients": coefficients, "area_sigma": area_sigma, "pmos_mismatch": pmos_mismatch,
+        "coefficients": coefficients, "area_sigma": area_sigma, "units": units,
         "fraction": fraction, "fits": fits, "npn": npn, "first_order": first_order_ratio(npn, tc1),
         "trim": trim, "ratio": core.ratio, "lengths": lengths, "kinds": kinds, "result": result, "runs": runs,
         "ladders": ladders, "targets": targets,
@@ -675,14 +826,19 @@ def report(figures):
     npn, trim, result, fits = figures["npn"], figures["trim"], figures["result"], figures["fits"]
     targets = figures["targets"]
     (rppd_tc1, rppd_tc2), (rhigh_tc1, rhigh_tc2) = figures["coefficients"]["rppd"], figures["coefficients"]["rhigh"]
+    q1_units, q2_units = figures["units"]
+    shifts = trim["shifts"]
     rows = [
+        ("npn units of Q1 and Q2", f"{q1_units} + {q2_units}", "", ""),
         ("VT ln 8 at 300.15 K", f"{vt_ln8() * 1e3:.2f}", "mV", ""),
         ("Q1 current at 27 C", f"{result.q1_current * 1e6:.3f}", "uA", ""),
         ("Vbe of Q1", f"{npn['vbe'] * 1e3:.1f}", "mV", ""),
         ("dVbe/dT of Q1", f"{npn['vbe_slope'] * 1e3:+.3f}", "mV/K", "about -2.2 mV/K [a], about -2 mV/K [b]"),
-        ("dVbe of the 1:8 pair", f"{npn['dvbe'] * 1e3:.2f}", "mV", ""),
+        ("dVbe/d(ln I) of Q1", f"{npn['vbe_per_ln'] * 1e3:.3f}", "mV", ""),
+        ("dVbe of the pair", f"{npn['dvbe'] * 1e3:.2f}", "mV", ""),
         ("d(dVbe)/dT", f"{npn['dvbe_slope'] * 1e3:+.4f}", "mV/K", ""),
-        ("d(dVbe)/dT per unit ln ratio", f"{npn['dvbe_slope'] / math.log(UNITS) * 1e3:+.4f}", "mV/K", "+0.086 mV/K [a]"),
+        ("d(dVbe)/dT per unit ln ratio", f"{npn['dvbe_slope'] / math.log(q2_units / q1_units) * 1e3:+.4f}",
+         "mV/K", "+0.086 mV/K [a]"),
         ("rppd tc1", f"{rppd_tc1 * 1e6:.0f}", "ppm/K", ""),
         ("rppd tc2", f"{rppd_tc2 * 1e6:.2f}", "ppm/K2", ""),
         ("rhigh tc1", f"{rhigh_tc1 * 1e6:.0f}", "ppm/K", ""),
@@ -698,9 +854,18 @@ def report(figures):
         ("IZTC = 2 I", f"{2 * result.current * 1e6:.4f}", "uA", ""),
         ("VREF box middle", f"{result.vref_middle:.4f}", "V", ""),
         ("VREF box TC, ideal core, tt", f"{result.box_tc:.2f}", "ppm/C", ""),
-        ("npn dVbe error, 1 sigma", f"{trim['npn_sigma'] * 100:.2f}", "%", ""),
-        ("op-amp offset, 1 sigma", f"{trim['offset_sigma'] * 100:.2f}", "%", ""),
-        ("npn corner shift of dVbe", f"{trim['corner_shift'] * 100:.2f}", "%", ""),
+        ("npn dVbe error, 1 sigma, 1 + 8 units", f"{trim['npn_sigma_1x8'] * npn['dvbe'] * 1e3:.3f}, "
+         f"{trim['npn_sigma_1x8'] * 100:.2f}", "mV, %", ""),
+        (f"npn dVbe error, 1 sigma, {q1_units} + {q2_units} units", f"{trim['npn_sigma'] * npn['dvbe'] * 1e3:.3f}, "
+         f"{trim['npn_sigma'] * 100:.2f}", "mV, %", ""),
+        ("op-amp offset, 1 sigma, constant", f"{trim['offset_sigma'] * npn['dvbe'] * 1e3:.3f}, "
+         f"{trim['offset_sigma'] * 100:.2f}", "mV, %", "moves the magnitude code only"),
+        ("op-amp offset drift, 1 sigma", f"{trim['offset_drift'] * 100:.3f}", "%", ""),
+        ("flattest PTAT share, wcs and bcs against typ",
+         f"{shifts['wcs'] * 100:+.2f}, {shifts['bcs'] * 100:+.2f}", "%", ""),
+        ("ratio range: 3 sigma of npn and drift, corner",
+         f"{3 * math.hypot(trim['npn_sigma'], trim['offset_drift']) * 100:.2f}, {trim['corner_shift'] * 100:.2f}",
+         "%", ""),
         ("ratio trim range", f"+-{trim['ratio_range'] * 100:.1f}", "%", ""),
         ("ratio trim step, 8 codes", f"{trim['ratio_step'] * 100:.3f}", "%", ""),
         (f"ratio codes, nominal on code {RATIO_NOMINAL_CODE}",
@@ -752,12 +917,17 @@ def toml_text(figures):
               f"rhigh = {magnitude['rhigh']:.2f}"]
     lines += ["", "[design]",
               f"branch_current_ua = {result.current * 1e6:.3f}",
+              f"q1_units = {figures['units'][0]}",
+              f"q2_units = {figures['units'][1]}",
               f"rhigh_fraction = {figures['fraction']:.4f}",
               f"r1_over_r0 = {figures['ratio']:.3f}",
               f"box_tc_ppm = {result.box_tc:.1f}",
               "", "[trim]",
               f"ratio_range_pct = {trim['ratio_range'] * 100:.1f}",
               f"ratio_step_pct = {trim['ratio_step'] * 100:.3f}",
+              f"npn_sigma_pct = {trim['npn_sigma'] * 100:.3f}",
+              f"offset_drift_pct = {trim['offset_drift'] * 100:.3f}",
+              f"corner_shift_pct = {trim['corner_shift'] * 100:.3f}",
               f"magnitude_range_pct = {trim['magnitude_range'] * 100:.1f}",
               f"magnitude_step_pct = {trim['magnitude_step'] * 100:.3f}",
               "", "# VREF/V(27) - 1 = slope t + a2 t^2 + a3 t^3 with t = T - 27 C, in ppm",
@@ -773,17 +943,22 @@ def toml_text(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the bandgap core from the kit's models.")
     parser.add_argument("--out", help="TOML file for the design values")
+    parser.add_argument("--q1-units", type=int, default=Q1_UNITS, help="npn13G2 units of Q1")
+    parser.add_argument("--q2-units", type=int, default=Q2_UNITS, help="npn13G2 units of Q2")
     args = parser.parse_args(argv)
+    if args.q1_units < 1 or args.q2_units != 8 * args.q1_units:
+        parser.error(f"--q2-units must be 8 times --q1-units, not {args.q2_units} for {args.q1_units}")
 
     start = time.monotonic()
     try:
-        figures = size(Models())
+        figures = size(Models(), (args.q1_units, args.q2_units))
     except (KitError, SimulationError, ValueError) as error:
         sys.exit(f"avegap.sizing: {error}")
     print(report(figures))
     print(f"\n{figures['runs']} ngspice runs in {time.monotonic() - start:.1f} s")
 
     if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(toml_text(figures))
         print(f"wrote {args.out}")
     return 0

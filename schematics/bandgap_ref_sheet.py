@@ -74,8 +74,8 @@ START_UP = [
     ("MK", "nmos", "pgate", "kick", "VSS", "VSS", "0.5u", "4u", 1),
 ]
 
-Q2_UNITS = "ABCDEFGH"
 PITCH = 200
+Q2_ROW = 16
 
 
 def mos(sheet, name, model, x, y, drain, gate, source, bulk, w, l, ng):
@@ -109,7 +109,7 @@ def title(sheet, text, x, y):
     sheet.lines.append(f"T {{{text}}} {x} {y} 0 0 0.5 0.5 {{}}")
 
 
-def sheet_text(resistors, source):
+def sheet_text(resistors, units, source):
     """The reference's schematic with every pin joined to its net by a label."""
     sheet = Sheet(NOTE.format(source=source))
     for number, (name, kind) in enumerate(PORTS, start=1):
@@ -139,11 +139,14 @@ def sheet_text(resistors, source):
         mos(sheet, name, model, index * PITCH, 1100, *nets, w, l, ng)
 
     title(sheet, "Bandgap core", 0, 1240)
-    npn(sheet, "Q1", 0, 1340, "a")
-    resistor(sheet, "R1A", PITCH, 1340, "rppd", 1, resistors["r1a"], "a", "VSS")
-    resistor(sheet, "R1B", 2 * PITCH, 1340, "rppd", 1, resistors["r1b"], "b", "VSS")
-    for index, unit in enumerate(Q2_UNITS):
-        npn(sheet, f"Q2{unit}", (3 + index) * PITCH, 1340, "qb")
+    q1_units, q2_units = units
+    for index in range(q1_units):
+        npn(sheet, f"Q1_{index + 1}", index * PITCH, 1340, "a")
+    resistor(sheet, "R1A", q1_units * PITCH, 1340, "rppd", 1, resistors["r1a"], "a", "VSS")
+    resistor(sheet, "R1B", (q1_units + 1) * PITCH, 1340, "rppd", 1, resistors["r1b"], "b", "VSS")
+    for index in range(q2_units):
+        row, column = divmod(index, Q2_ROW)
+        npn(sheet, f"Q2_{index + 1}", (q1_units + 2 + column) * PITCH, 1340 + 100 * row, "qb")
 
     title(sheet, "Trim ladders", 0, 1560)
     trim(sheet, "XRAT", "trim_ratio.sym", 100, 1660, ["VDD", "VSS", "b", "tap", "qb"],
@@ -159,9 +162,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for bandgap_ref.sch")
     args = parser.parse_args(argv)
     try:
-        resistors = tomllib.loads(Path(args.sizing).read_text())["resistors"]
+        design = tomllib.loads(Path(args.sizing).read_text())
+        resistors = design["resistors"]
         if not positive_lengths([resistors["r1a"], resistors["r1b"]]):
             raise ValueError("r1a and r1b must be positive numbers")
+        units = (design["design"]["q1_units"], design["design"]["q2_units"])
+        if not all(isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in units):
+            raise ValueError("q1_units and q2_units must be positive whole numbers")
     except KeyError as error:
         sys.exit(f"error: {args.sizing}: no {error.args[0]}")
     except (OSError, tomllib.TOMLDecodeError, ValueError) as error:
@@ -169,7 +176,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "bandgap_ref.sch"
-    path.write_text(sheet_text(resistors, "schematics/bandgap_ref_sizing.toml"))
+    path.write_text(sheet_text(resistors, units, "schematics/bandgap_ref_sizing.toml"))
     print(f"wrote {path}")
     return 0
 

@@ -1,6 +1,7 @@
 # Corner header for benches run outside signoff
 
 import os
+import re
 from pathlib import Path
 
 NETLIST = Path("build/netlists/bandgap_ref.spice")
@@ -31,3 +32,20 @@ def netlist():
     if not NETLIST.is_file():
         raise FileNotFoundError(f"{NETLIST} is missing; run make netlists first")
     return NETLIST
+
+
+def npn_group(text, node):
+    """Instance names of the npn13G2 units whose collector and base are both on node.
+
+    Q1 and Q2 are found from their nets, never from instance names or unit
+    counts, so a unit renamed or added is still counted in its group.
+    """
+    units = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "npn13G2" and words[0][0] in "Xx":
+            if words[1] == words[2] == node:
+                units.append(words[0])
+    if not units:
+        raise ValueError(f"no npn13G2 unit has its collector and base on {node}")
+    return units

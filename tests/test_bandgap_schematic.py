@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from spice_header import npn_group
+
 SCHEMATIC = Path("schematics/bandgap_ref.sch")
 SIZING = Path("schematics/bandgap_ref_sizing.toml")
 PORTS = ["VDD", "VSS", "VREF", "VREFGND", "IZTC"] + [f"TRIM_MAG[{bit}]" for bit in range(4, -1, -1)] \
@@ -72,9 +74,29 @@ def test_netlist_ports_devices_and_labels(tmp_path):
     for net in PROBED:
         assert net in nets
 
-    # Nine npn units as separate instances at the kit's self-heating default, and
-    # no multiplier on any device
+    # Q1 and Q2 as the sizing's unit counts, each unit a separate instance at
+    # the kit's self-heating default, found by their nets, and no multiplier on
+    # any device
+    design = tomllib.loads(SIZING.read_text())["design"]
     units = [line for line in devices if " npn13G2 " in line]
-    assert len(units) == 9
+    text = "\n".join(lines)
+    groups = {node: npn_group(text, node) for node in ("a", "qb")}
+    print(f"Q1 on a: {len(groups['a'])} units, Q2 on qb: {len(groups['qb'])} units")
+    assert len(groups["a"]) == design["q1_units"] == 4
+    assert len(groups["qb"]) == design["q2_units"] == 32
+    assert len(units) == len(groups["a"]) + len(groups["qb"])
+    assert all(line.split()[3:5] == ["VSS", "VSS"] for line in units)
     assert all(line.endswith("Nx=1") and "selft" not in line for line in units)
     assert all(re.search(r"\bm=1\b", line) for line in devices if "m=" in line)
+
+
+def test_npn_groups_come_from_nets():
+    # A unit named XQ1 on the Q2 nets counts in Q2, and a line continued with +
+    # is joined first
+    text = "\n".join(["XQ1 qb qb VSS VSS npn13G2 Nx=1", "XQ2_1 a a VSS VSS npn13G2 Nx=1",
+                      "XQ2_2 a", "+ a VSS VSS npn13G2 Nx=1", "XR1 a VSS rppd w=1e-6 l=1e-6"])
+    groups = {node: npn_group(text, node) for node in ("a", "qb")}
+    print(groups)
+    assert groups == {"a": ["XQ2_1", "XQ2_2"], "qb": ["XQ1"]}
+    with pytest.raises(ValueError, match="on tap"):
+        npn_group(text, "tap")

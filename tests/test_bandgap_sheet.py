@@ -30,6 +30,10 @@ def test_sheet_matches_committed(tmp_path):
     ("[resistors]\nr1a = 1782.9\nr1b = -1\n", "positive"),
     ("[resistors]\nr1a = 1782.9\nr1b = \"long\"\n", "positive"),
     ("[resistors\n", "sizing.toml"),
+    ("[resistors]\nr1a = 1782.9\nr1b = 1730.96\n", "no design"),
+    ("[resistors]\nr1a = 1782.9\nr1b = 1730.96\n[design]\nq1_units = 4\n", "no q2_units"),
+    ("[resistors]\nr1a = 1782.9\nr1b = 1730.96\n[design]\nq1_units = 0\nq2_units = 32\n", "positive whole"),
+    ("[resistors]\nr1a = 1782.9\nr1b = 1730.96\n[design]\nq1_units = 4\nq2_units = 3.5\n", "positive whole"),
 ])
 def test_sheet_refuses_bad_sizing(tmp_path, text, message):
     sizing = tmp_path / "sizing.toml"
@@ -65,10 +69,14 @@ def test_nodeset_refuses_netlist_without_block(tmp_path):
 
 
 def test_nodeset_refuses_a_dead_core(tmp_path):
-    # Without Q1 the core cannot run, so no operating point is its running state
-    text = netlist().read_text()
+    # Without Q1, every npn unit whose collector and base are on node a, the
+    # core cannot run, so no operating point is its running state
+    lines = netlist().read_text().splitlines()
+    kept = [line for line in lines if not (" npn13G2 " in line and line.split()[1:3] == ["a", "a"])]
+    print(f"{len(lines) - len(kept)} units of Q1 removed")
+    assert len(lines) - len(kept) == 4
     dead = tmp_path / "dead.spice"
-    dead.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XQ1 ")) + "\n")
+    dead.write_text("\n".join(kept) + "\n")
     with pytest.raises(SystemExit, match="not the running state|gave no value"):
         nodeset.main([str(dead), "--out", str(tmp_path / "nodeset.spice")])
 

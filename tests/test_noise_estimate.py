@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from spice_header import header, netlist
+from spice_header import header, netlist, npn_group
 
 DECK = Path("benches/noise.sp")
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -31,8 +31,6 @@ PROBES = {
     "i_r1a": "abs(@n.xdut.xr1a.nr1[ibody])", "i_r1b": "abs(@n.xdut.xr1b.nr1[ibody])",
     # The bottom resistor of each ladder carries the whole ladder's current
     "i_r0": "abs(@n.xdut.xrat.xrb.nr1[ibody])", "i_r2": "abs(@n.xdut.xmag.xrh.nr1[ibody])",
-    "ic_q1": "@q.xdut.xq1.qnpn13g2[ic]",
-    "ic_q2": " + ".join(f"@q.xdut.xq2{letter}.qnpn13g2[ic]" for letter in "abcdefgh"),
     "ids_m1": "@n.xdut.xm1.nsg13_hv_pmos[ids]",
     **{f"gds_{name}": f"@n.xdut.xmag.{name}.nsg13_hv_nmos[gds]" for name in VREF_SWITCHES},
 }
@@ -181,6 +179,13 @@ def runs(tmp_path_factory):
         terminals.update({f"{name}_drain": node_voltage(drain), f"{name}_gate": node_voltage(gate),
                           f"{name}_top": node_voltage(top), f"{name}_bulk": node_voltage(bulk),
                           f"{name}_ids": f"@n.xdut.{name}.n{model}[ids]"})
+
+    # Collector currents of Q1 and Q2, each group found by its nets
+    text = netlist().read_text()
+    for probe, node in (("ic_q1", "a"), ("ic_q2", "qb")):
+        units = npn_group(text, node)
+        terminals[probe] = " + ".join(f"@q.xdut.{unit.lower()}.qnpn13g2[ic]" for unit in units)
+        print(f"{probe}: {len(units)} units on {node}")
     for name, expression in {**PROBES, **terminals}.items():
         probes += [f"let op_{name} = {expression}", f"print op_{name}"]
     body = body.replace("\n.endc", "\n" + "\n".join(probes) + "\n.endc", 1)

@@ -43,7 +43,7 @@ def test_vt_ln8():
 def test_vbe_slope_is_negative(tmp_path):
     need_ngspice()
     spice = sizing.Ngspice(sizing.Models(), tmp_path)
-    npn = sizing.at_current(sizing.measure_npn(spice, "hbt_typ"), 1e-6)
+    npn = sizing.at_current(sizing.measure_npn(spice, "typ"), 1e-6)
     print(f"Vbe {npn['vbe'] * 1e3:.1f} mV, slope {npn['vbe_slope'] * 1e3:+.3f} mV/K at 1 uA and 27 C")
     assert npn["vbe_slope"] < 0
     assert -2.5e-3 < npn["vbe_slope"] < -1.0e-3
@@ -146,6 +146,7 @@ def test_sizing_writes_the_design(tmp_path, capsys):
     assert design["calibration"]["tap_slopes_ppm"][16] == 0
     assert design["resistors"]["r1a"] == pytest.approx(1.03 * design["resistors"]["r1b"], rel=2e-3)
     assert design["design"]["branch_current_ua"] == pytest.approx(2.5, abs=0.005)
+    assert (design["design"]["q1_units"], design["design"]["q2_units"]) == (4, 32)
     assert design["design"]["box_tc_ppm"] < 10
     assert design["trim"]["magnitude_step_pct"] == pytest.approx(16 / 31, abs=1e-3)
     assert math.isclose(design["trim"]["ratio_step_pct"], 2 * design["trim"]["ratio_range_pct"] / 7, abs_tol=1e-3)
@@ -175,12 +176,16 @@ def test_flattest_slope_of_a_parabola():
 
 
 def test_ratio_codes_place_the_nominal_on_code_4():
-    npn = {"dvbe": 0.055}
-    trim = sizing.trim_ranges(npn, [{"dvbe": 0.055}], 0.1, 4.5e-3)
+    npn = {"dvbe": 0.055, "vbe_per_ln": 0.0265}
+    trim = sizing.trim_ranges(npn, [0.0, 0.003, -0.009], 0.0007, 0.1)
     print(trim)
     assert trim["ratio_step"] == pytest.approx(trim["ratio_range"] / 3.5)
     assert trim["ratio_low"] == pytest.approx(-4 * trim["ratio_step"])
     assert trim["ratio_high"] == pytest.approx(3 * trim["ratio_step"])
+
+    # The shorter side, a half step past code 7, still reaches the range
+    assert trim["ratio_high"] + trim["ratio_step"] / 2 == pytest.approx(trim["ratio_range"])
+    assert trim["ratio_high"] + trim["ratio_step"] / 2 >= 3 * trim["npn_sigma"]
 
     # Conductance below the sensed tap grows by one step a code
     core = sizing.Core(ratio=7.6, r0l=58e3, r2=320e3)
@@ -193,35 +198,101 @@ def test_ratio_codes_place_the_nominal_on_code_4():
 def test_npn_term_against_the_hand_figure():
     models = sizing.Models()
     area_sigma = sizing.read_area_sigma(models.npn_mismatch)
-    pmos_mismatch = sizing.read_pmos_mismatch(models.mos_mismatch)
-    print(f"kit: npn13G2 area sigma {area_sigma}, pmos mismatch {pmos_mismatch} V um")
+    print(f"kit: npn13G2 area sigma {area_sigma}")
     assert area_sigma == 0.1
 
-    # Compare Q1 of one unit with Q2 of eight units, each unit with its own area error
+    # Each unit with its own 10 % area error: Q1 of four units against Q2 of
+    # 32, and the old pair of one against eight, at the ideal slope VT
     vt = 1.380649e-23 / 1.602176634e-19 * (27 + 273.15)
-    spread = math.sqrt(0.1 ** 2 / 1 + 0.1 ** 2 / 8)
-    ideal = vt * math.log(8)
-    trim = sizing.trim_ranges({"dvbe": ideal}, [{"dvbe": ideal}], area_sigma, 0.0)
-    print(f"dVbe {ideal * 1e3:.3f} mV: npn term {trim['npn_sigma'] * 100:.4f} %, "
-          f"hand {spread / math.log(8) * 100:.4f} %")
-    assert trim["npn_sigma"] == pytest.approx(spread / math.log(8), rel=1e-6)
+    ideal = {"dvbe": vt * math.log(8), "vbe_per_ln": vt}
+    for units, spread in (((4, 32), math.sqrt(0.1 ** 2 / 4 + 0.1 ** 2 / 32)),
+                          ((1, 8), math.sqrt(0.1 ** 2 / 1 + 0.1 ** 2 / 8))):
+        trim = sizing.trim_ranges(ideal, [0.0], 0.0, area_sigma, *units)
+        print(f"{units[0]} + {units[1]}: npn term {trim['npn_sigma'] * 100:.4f} %, "
+              f"hand {spread / math.log(8) * 100:.4f} %")
+        assert trim["npn_sigma"] == pytest.approx(spread / math.log(8), rel=1e-6)
+    assert trim["npn_sigma_1x8"] == pytest.approx(math.sqrt(0.01 + 0.01 / 8) / math.log(8), rel=1e-6)
 
-    # Repeat at the simulated 55.06 mV, with corner shifts of +0.02 % and -0.01 % in both orders
-    dvbe = 55.06e-3
-    offset = math.sqrt(2) * pmos_mismatch / math.sqrt(250) / dvbe
-    for corners in ([1.0002, 0.9999], [0.9999, 1.0002]):
-        trim = sizing.trim_ranges({"dvbe": dvbe}, [{"dvbe": dvbe * shift} for shift in corners],
-                                  area_sigma, pmos_mismatch)
-        hand = 3 * math.hypot(vt * spread / dvbe, offset) + 0.0002
-        print(f"corners {corners}: npn {trim['npn_sigma'] * 100:.4f} %, offset {trim['offset_sigma'] * 100:.4f} %, "
-              f"corner {trim['corner_shift'] * 100:.4f} %, range {trim['ratio_range'] * 100:.1f} % "
-              f"(hand {hand * 100:.3f} %), step {trim['ratio_step'] * 100:.3f} %")
-        assert trim["npn_sigma"] == pytest.approx(vt * spread / dvbe, rel=1e-6)
-        assert trim["offset_sigma"] == pytest.approx(offset, rel=1e-9)
-        assert trim["corner_shift"] == pytest.approx(0.0002, rel=1e-6)
-        assert abs(trim["ratio_range"] - hand) <= 0.0005 and trim["ratio_range"] == pytest.approx(0.151)
+    # The committed design, whose slope is the model's, against VT by hand:
+    # the kit's nf of about 1.02 is the only difference
+    design = tomllib.loads(open("schematics/bandgap_ref_sizing.toml").read())
+    hand = vt * math.sqrt(0.1 ** 2 / 4 + 0.1 ** 2 / 32) / vt / math.log(8)
+    found = design["trim"]["npn_sigma_pct"] / 100
+    print(f"committed npn term {found * 100:.3f} %, hand {hand * 100:.3f} %")
+    assert design["design"]["q1_units"] == 4 and design["design"]["q2_units"] == 32
+    assert found == pytest.approx(hand, rel=0.05)
+
+    # Range from the terms, with unequal corner shifts in both orders
+    npn = {"dvbe": 55.05e-3, "vbe_per_ln": 26.48e-3}
+    for shifts in ([0.0, 0.0026, -0.0089], [0.0, -0.0089, 0.0026]):
+        trim = sizing.trim_ranges(npn, shifts, 0.0007, area_sigma)
+        npn_term = 26.48e-3 * math.sqrt(0.1 ** 2 / 4 + 0.1 ** 2 / 32) / 55.05e-3
+        hand = 3 * math.hypot(npn_term, 0.0007) + 0.0089
+        print(f"shifts {shifts}: npn {trim['npn_sigma'] * 100:.4f} %, corner {trim['corner_shift'] * 100:.2f} %, "
+              f"range {trim['ratio_range'] * 100:.1f} % (hand {hand * 100:.3f} %), step {trim['ratio_step'] * 100:.3f} %")
+        assert trim["npn_sigma"] == pytest.approx(npn_term, rel=1e-6)
+        assert trim["corner_shift"] == pytest.approx(0.0089)
+        assert abs(trim["ratio_range"] - hand) <= 0.0005
         assert trim["ratio_step"] == pytest.approx(trim["ratio_range"] / 3.5, rel=1e-12)
-        assert round(trim["ratio_step"] * 100, 3) == 4.314
+
+
+def test_offset_drift_on_hand_values():
+    mismatch = {("nmos", "delvto"): 0.007, ("nmos", "factuo"): 0.005,
+                ("pmos", "delvto"): 0.0045, ("pmos", "factuo"): 0.004}
+
+    # gm/Id that does not move with temperature gives no drift
+    flat = {(name, celsius): 20.0 for name in ("pair", "nmos", "pmos") for celsius in (-40.0, 27.0, 125.0)}
+    constant, drift = sizing.opamp_offset(flat, mismatch, 0.19e-3)
+    print(f"flat gm/Id: offset {constant * 1e3:.4f} mV, drift {drift:.2e}")
+    assert drift == 0 and constant > 0
+
+    # Only the NMOS mirrors' gm/Id moves, from 10/V at -40 C to 5/V at 125 C
+    moved = dict(flat)
+    moved["nmos", -40.0], moved["nmos", 125.0] = 10.0, 5.0
+    _, drift = sizing.opamp_offset(moved, mismatch, 0.19e-3)
+    _, width, length, _ = sizing.OPAMP_MIRRORS["nmos"]
+    vt_sigma = math.sqrt(2 * sizing.OPAMP_NMOS_MIRRORS) * 0.007 / math.sqrt(width * length)
+    hand = vt_sigma * (10.0 - 5.0) / 20.0 / (0.19e-3 * 165)
+    print(f"moved NMOS gm/Id: drift {drift * 100:.4f} %, hand {hand * 100:.4f} %")
+    assert drift == pytest.approx(hand, rel=1e-9)
+
+    # The same move in the other direction gives the same spread
+    moved["nmos", -40.0], moved["nmos", 125.0] = 5.0, 10.0
+    assert sizing.opamp_offset(moved, mismatch, 0.19e-3)[1] == pytest.approx(hand, rel=1e-9)
+
+
+def test_flattest_share_on_hand_curves():
+    temperatures = [27.0 + 7 * step for step in range(15)] + [27.0 - 6.7 * step for step in range(1, 11)]
+
+    # The linear term moves by 14 ppm/C for each 1 % of PTAT current
+    def core(share):
+        slope = 5e-6 + 14e-6 * share / 0.01
+        vref = [0.8 * (1 + slope * (t - 27) - 6.6e-8 * (t - 27) ** 2) for t in temperatures]
+        return sizing.CoreResult(2.5e-6, 1.1e-6, 0.8, sizing.box_tc(vref), temperatures, vref)
+
+    flat = sizing.flattest_slope(-6.6e-8, 0.0)
+    hand = (flat - 5e-6) / 14e-6 * 0.01
+    found = sizing.flattest_share(core(0.0), core(0.02))
+    print(f"flattest share {found * 100:+.4f} %, hand {hand * 100:+.4f} %")
+    assert found == pytest.approx(hand, rel=1e-6)
+    with pytest.raises(sizing.SimulationError, match="does not move"):
+        sizing.flattest_share(core(0.0), core(0.0))
+
+
+def test_opamp_devices_follow_the_schematic():
+    import sys
+    sys.path.insert(0, "schematics")
+    from bandgap_ref_sheet import OPAMP
+
+    rows = {name: (model, float(w[:-1]), float(l[:-1]), ng) for name, model, *_, w, l, ng in OPAMP}
+    print(f"sizing: pair {sizing.OPAMP_PAIR}, mirrors {sizing.OPAMP_MIRRORS}")
+    for name in ("M1", "M2"):
+        assert rows[name] == sizing.OPAMP_PAIR
+    for name in ("M3", "M3C", "M4", "M4C"):
+        assert rows[name] == sizing.OPAMP_MIRRORS["nmos"]
+    for name in ("MP3", "MP3C"):
+        assert rows[name] == sizing.OPAMP_MIRRORS["pmos"]
+    assert sizing.OPAMP_NMOS_MIRRORS == 2
 
 
 def test_npn_term_at_twice_the_temperature_is_caught(tmp_path):
