@@ -61,7 +61,7 @@ build/gds/%.gds: tests/cases/%.toml $(SOURCES)
 	$(PYTHON) -m avegap.build $< --out build/gds
 
 # Array netlists, typed out from the same case files
-build/netlists/npn_array_%.spice: tests/cases/npn_array_%.toml schematics/npn_array.py
+build/netlists/npn_array_%.spice: tests/cases/npn_array_%.toml schematics/npn_array.py avegap/primitives/npn_array.py
 	@mkdir -p $(@D)
 	$(PYTHON) schematics/npn_array.py $< > $@
 

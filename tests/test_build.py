@@ -37,11 +37,14 @@ def test_build_writes_gds(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("table, message", [
-    ("[parameters]\nny = 2\n", "npn_array has no parameter ny; it takes nx"),
+    ("[parameters]\nny = 2\n", "npn_array has no parameter ny; it takes nx, grid"),
     ("parameters = 3\n", "parameters must be a table, not 3"),
     ("[parameters]\nnx = 1.5\n", "nx must be a whole number of emitters from 1 to 8, not 1.5"),
     ("[parameters]\nnx = 9\n", "nx must be a whole number of emitters from 1 to 8, not 9"),
     ("[parameters]\nnx = \"2\"\n", "nx must be a whole number of emitters from 1 to 8, not '2'"),
+    ("[parameters]\ngrid = 4\n", "grid must be 3 or 6 units a side, not 4"),
+    ("[parameters]\ngrid = 6.5\n", "grid must be 3 or 6 units a side, not 6.5"),
+    ("[parameters]\ngrid = true\n", "grid must be 3 or 6 units a side, not True"),
 ])
 def test_bad_parameters_name_file_and_parameter(tmp_path, capsys, table, message):
     path = tmp_path / "npn_array_nx3.toml"

@@ -9,9 +9,17 @@ from avegap import build, checks, devices
 from tests.patching import failed_tests, patched_copy
 
 CASES = sorted(Path("tests/cases").glob("npn_array_*.toml"))
+NX1 = Path("tests/cases/npn_array_nx1.toml")
+
+# Q1 units by the grid's side, as (column, row) from the lower left
+Q1_PLACES = {3: [(1, 1)], 6: [(1, 1), (4, 1), (1, 4), (4, 4)]}
 
 
-def draw(case=CASES[0], tech=None):
+def grid_of(case):
+    return build.read_case(case).get("parameters", {}).get("grid", 3)
+
+
+def draw(case=NX1, tech=None):
     layout, cell, array = build.make(build.read_case(case), tech)
     return layout, cell, array
 
@@ -56,7 +64,7 @@ def rings(path, tech):
 def test_built_rings_pass(case, tech, tmp_path):
     layout, _, _ = draw(case, tech)
     found, problems = rings(write(layout, tmp_path, case.stem), tech)
-    assert problems == [] and found == ["npn group of 9 in a p+ ring tied to VSS"]
+    assert problems == [] and found == [f"npn group of {grid_of(case) ** 2} in a p+ ring tied to VSS"]
 
 
 @pytest.mark.parametrize("layer, message", [("Activ.drawing", "closed on Activ"),
@@ -204,12 +212,17 @@ def test_groups_traced_from_the_wiring(case, tech, tmp_path):
     path = write(layout, tmp_path, case.stem)
     _, groups = checks.npn_groups(path, tech)
     names = [group for group, _, _ in groups]
-    assert names.count("1") == 1 and names.count("2") == 8
+    places = Q1_PLACES[grid_of(case)]
+    assert names.count("1") == len(places) and names.count("2") == grid_of(case) ** 2 - len(places)
 
-    # The traced Q1 is the centre unit
-    centre = next(polygon for group, polygon, _ in groups if group == "1").bbox().center()
-    middle = next(instance for instance, group in array.instances if group == "1").bbox().center()
-    assert abs(centre.x - middle.x) <= 1 and abs(centre.y - middle.y) <= 1
+    # The traced Q1 units sit where the grid wants them
+    traced = sorted((polygon.bbox().center().x, polygon.bbox().center().y) for group, polygon, _ in groups if group == "1")
+    where = dict(zip(array.units, (instance for instance, _ in array.instances)))
+    wanted = sorted((where[place].bbox().center().x, where[place].bbox().center().y) for place in places)
+    print(f"Q1 traced at {traced}, wanted at {wanted}")
+    assert len(traced) == len(wanted)
+    for (x, y), (wanted_x, wanted_y) in zip(traced, wanted):
+        assert abs(x - wanted_x) <= 1 and abs(y - wanted_y) <= 1
 
 
 @pytest.mark.parametrize("step, passes", [((1, 0), True), ((1, 1), False), ((2, 0), False), ((0, -2), False)])
@@ -221,6 +234,23 @@ def test_centroid_limit_is_one_grid_step(tech, tmp_path, step, passes):
     print(figures, problems)
     if passes:
         assert problems == []
+    else:
+        assert len(problems) == 1 and "nm apart" in problems[0]
+
+
+@pytest.mark.parametrize("group, steps, passes", [("1", (4, 0), True), ("1", (4, 1), False), ("1", (0, -5), False),
+                                                  ("2", (0, 32), True), ("2", (0, 33), False), ("2", (0, -33), False)])
+def test_centroid_limit_of_the_6x6(tech, tmp_path, group, steps, passes):
+    # Move a unit up or down, which keeps its wiring joined. One unit of four moves the Q1 centroid by
+    # a quarter of its own step, one of 32 the Q2 centroid by 1/32.
+    layout, _, array = draw(Path("tests/cases/npn_array_6x6.toml"), tech)
+    moved = next(instance for instance, name in array.instances if name == group)
+    moved.transform(db.DTrans(steps[0] * tech.grid, steps[1] * tech.grid))
+    path = write(layout, tmp_path, "npn_array_6x6")
+    figures, problems = checks.check_npn_array(path, "schematics/npn_array_6x6.spice", tech)
+    print(figures, problems)
+    if passes:
+        assert problems == [] and figures["offset"] == pytest.approx(tech.grid)
     else:
         assert len(problems) == 1 and "nm apart" in problems[0]
 

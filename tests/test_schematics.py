@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,18 +18,29 @@ def test_committed_netlist_is_the_generated_one(case):
     assert Path(f"schematics/{case.stem}.spice").read_text() == text
 
 
+# Q1 and Q2 units by the grid's side
+GROUP_SIZES = {3: (1, 8), 6: (4, 32)}
+
+
 @pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
-def test_nine_units_and_no_multiplier(case):
+def test_one_instance_a_unit_and_no_multiplier(case):
+    parameters = tomllib.loads(case.read_text()).get("parameters", {})
+    q1, q2 = GROUP_SIZES[parameters.get("grid", 3)]
     lines = Path(f"schematics/{case.stem}.spice").read_text().splitlines()
     units = [line for line in lines if re.match(r"XQ\S* \S+ \S+ \S+ VSS npn13G2 Nx=\d$", line)]
-    assert len(units) == 9
-    assert sum(line.startswith("XQ1 C1 B1 E1 ") for line in units) == 1
+    print(f"{case.stem}: {len(units)} units, {q1} and {q2} wanted")
+    assert len(units) == q1 + q2 == len(lines) - 3
+    assert sum(re.match(r"XQ1(_\d+)? C1 B1 E1 VSS ", line) is not None for line in units) == q1
+    assert sum(re.match(r"XQ2_\d+ C2 B2 E2 VSS ", line) is not None for line in units) == q2
+    assert len({line.split()[0] for line in units}) == len(units)
+    assert {line.split()[-1] for line in units} == {f"Nx={parameters.get('nx', 1)}"}
     assert not any(re.search(r"\bm\s*=", line, re.I) for line in lines)
     assert lines[1] == f".subckt {case.stem} C1 B1 E1 C2 B2 E2 VSS"
 
 
 @pytest.mark.parametrize("table, parameter", [("[parameters]\nnx = 1.5\n", "nx must be"),
-                                              ("[parameters]\nny = 2\n", "no parameter ny")])
+                                              ("[parameters]\nny = 2\n", "no parameter ny"),
+                                              ("[parameters]\ngrid = 4\n", "grid must be 3 or 6")])
 def test_bad_case_is_refused(tmp_path, table, parameter):
     path = tmp_path / "npn_array_nx3.toml"
     path.write_text(f'cell = "npn_array_nx3"\nprimitive = "npn_array"\n{table}')

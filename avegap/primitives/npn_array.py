@@ -7,6 +7,10 @@ from avegap.primitives import Primitive
 from avegap.tech import KitError
 
 CENTRE = (1, 1)
+
+# Q1 units of each form: the centre of the 3x3, a cross-quad on the corners of the 6x6's inner 4x4
+Q1_UNITS = {3: {CENTRE}, 6: {(1, 1), (4, 1), (1, 4), (4, 4)}}
+
 TRUNK_ORDER = ["C2", "B2", "E2", "E1", "B1", "C1"]
 TRACK_WIDTH = 0.4
 TRUNK_WIDTH = 0.5
@@ -37,7 +41,11 @@ def terminals(layout, tech, unit):
 
 
 class NpnArray(Primitive):
-    """Nine npn13G2 units on a 3x3 grid: the centre is group 1, the eight around it group 2.
+    """npn13G2 units on a 3x3 or 6x6 grid, in two groups.
+
+    The 3x3 has the centre unit as group 1 and the eight around it as group 2.
+    The 6x6 has four group 1 units on the corners of its inner 4x4 and 32 of
+    group 2.
 
     Each group's collectors, bases and emitters are joined on Metal3 tracks
     along the rows and Metal4 trunks up the array, which end in ports over the
@@ -46,17 +54,19 @@ class NpnArray(Primitive):
 
     kind = "npn_array"
 
-    def __init__(self, name, nx=1):
+    def __init__(self, name, nx=1, grid=3):
         super().__init__(name)
         if isinstance(nx, bool) or not isinstance(nx, (int, float)) or int(nx) != nx or not 1 <= nx <= 8:
             raise ValueError(f"nx must be a whole number of emitters from 1 to 8, not {nx!r}")
+        if isinstance(grid, bool) or not isinstance(grid, (int, float)) or grid not in Q1_UNITS:
+            raise ValueError(f"grid must be 3 or 6 units a side, not {grid!r}")
         self.nx = int(nx)
+        self.grid = int(grid)
         self.units = {}
         self.instances = []
 
-    @staticmethod
-    def group(column, row):
-        return "1" if (column, row) == CENTRE else "2"
+    def group(self, column, row):
+        return "1" if (column, row) in Q1_UNITS[self.grid] else "2"
 
     def draw(self, layout, tech):
         top = layout.create_cell(self.name)
@@ -70,8 +80,8 @@ class NpnArray(Primitive):
 
         # Place the units on their frame pitch, lower left at the origin
         pitch_x, pitch_y = frame.width(), frame.height()
-        for column in range(3):
-            for row in range(3):
+        for column in range(self.grid):
+            for row in range(self.grid):
                 shift = db.DVector(column * pitch_x - frame.left, row * pitch_y - frame.bottom)
                 instance = top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(shift)))
                 self.units[column, row] = shift
@@ -92,7 +102,7 @@ class NpnArray(Primitive):
         jog_base = tech.snap(core.left - 0.45, up=False)
 
         # Trunk positions, centred over the array
-        width = 3 * pitch_x
+        width = self.grid * pitch_x
         centre_x = width / 2
         trunks = {net: tech.snap(centre_x + (index - 2.5) * TRUNK_PITCH) for index, net in enumerate(TRUNK_ORDER)}
 
