@@ -2,7 +2,7 @@
 
 avegap is a Python library of layout primitives for IHP SG13G2, written with klayout.db and its own device generators, and the analog blocks that are built from it: a trimmed current-mode (Banba) bandgap reference that gives 0.800 V and a zero-TC current from 3.3 V, and a bias bank with eight cascoded 5 uA outputs. Each block is drawn from source, simulated with the kit's models and judged by the sign-off command.
 
-The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS. The interdigitated sg13_hv mirrors and differential pairs follow, drawn by the project's own MOS generator inside p+ or n-well rings. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
+The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS, and a 6x6 form holds the same ratio in 4 and 32 units. The interdigitated sg13_hv mirrors and differential pairs follow, drawn by the project's own MOS generator inside p+ or n-well rings. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
 
 ## Getting started
 
@@ -53,49 +53,65 @@ Builds can run in parallel (`make -j4 gds`). The kit's PCell loader writes prepr
 
 ## The npn13G2 array
 
-The array places nine npn13G2 units on the unit's own pitch, with Q1 in the centre. Each group's collectors, bases and emitters are joined on Metal3 tracks along the rows and Metal4 trunks that end in ports over the top of the ring.
+The array places npn13G2 units in their drawn orientation on the unit's own pitch, 3 by 3 or 6 by 6. In the 3x3, Q1 is the centre unit and the eight units around it are Q2. In the 6x6, Q1 is a cross-quad of four units on the corners of the inner 4x4, at columns and rows (1, 1), (4, 1), (1, 4) and (4, 4) counted from 0 at the lower left, so every Q1 unit has eight Q2 neighbours, and the other 32 units are Q2. Both forms place the two groups' emitter centroids on the array's centre. Each group's collectors, bases and emitters are joined on Metal3 tracks along the rows and Metal4 trunks that end in ports over the top of the ring.
 
 | Port | Metal | Description |
 |---|---|---|
-| C1, B1, E1 | Metal4 | collector, base and emitter of the centre unit |
-| C2, B2, E2 | Metal4 | collector, base and emitter of the eight outer units in parallel |
+| C1, B1, E1 | Metal4 | collector, base and emitter of the Q1 units in parallel |
+| C2, B2, E2 | Metal4 | collector, base and emitter of the Q2 units in parallel |
 | VSS | Metal1 | p+ ring and substrate |
 
-| Cell | Emitters per unit | Size | Area |
-|---|---|---|---|
-| npn_array_nx1 | 1 | 21.44 um by 22.67 um | 486.04 um2 |
-| npn_array_nx2 | 2 | 26.99 um by 22.67 um | 611.86 um2 |
-| npn_array_nx4 | 4 | 38.09 um by 22.67 um | 863.50 um2 |
+| Parameter | Values |
+|---|---|
+| nx | emitters per unit, 1 to 8 (default 1) |
+| grid | units a side, 3 or 6 (default 3) |
+
+| Cell | Emitters per unit | Q1 and Q2 units | Size | Area |
+|---|---|---|---|---|
+| npn_array_nx1 | 1 | 1 and 8 | 21.44 um by 22.67 um | 486.04 um2 |
+| npn_array_nx2 | 2 | 1 and 8 | 26.99 um by 22.67 um | 611.86 um2 |
+| npn_array_nx4 | 4 | 1 and 8 | 38.09 um by 22.67 um | 863.50 um2 |
+| npn_array_6x6 | 1 | 4 and 32 | 41.54 um by 44.00 um | 1827.76 um2 |
+
+The size is the outer edge of the ring with its pSD, which is also the cell's bounding box.
 
 The schematics are typed out by schematics/npn_array.py from the same case files, and the committed netlists in schematics/ are held equal to the rebuilt ones.
 
 ### Own layout checks
 
-LVS cannot see where a unit sits, and signoff's LVS compares the npn13G2 emitter count but not the emitter size. `python3 -m avegap.checks npn-array build/gds/npn_array_*.gds` therefore traces the nets from the ports C1, B1, E1 and C2, B2, E2 through the drawn metal and vias and finds the emitter windows and unit contacts that each net reaches. Each unit must be reached by the three ports of exactly one group, the group sizes must match the schematic in schematics/, the area-weighted emitter centroids of the two groups must lie within one grid step (5 nm) of each other, and every unit must hold the schematic's number of emitter windows, each exactly 0.07 um by 0.9 um as the kit's npn13G2 symbol gives it to LVS.
+LVS cannot see where a unit sits, and signoff's LVS compares the npn13G2 emitter count but not the emitter size. `python3 -m avegap.checks npn-array build/gds/npn_array_*.gds` therefore traces the nets from the ports C1, B1, E1 and C2, B2, E2 through the drawn metal and vias and finds the emitter windows and unit contacts that each net reaches. Each unit must be reached by the three ports of exactly one group, the group sizes must match the schematic in schematics/, the area-weighted emitter centroids of the two groups must lie within one grid step (5 nm) of each other, and every unit must hold the schematic's number of emitter windows, each exactly 0.07 um by 0.9 um as the kit's npn13G2 symbol gives it to LVS. The planted fault tests/faults/q1_unit_wired_as_q2.patch wires the Q1 unit at (4, 4) of the 6x6 into the Q2 tracks. signoff's faults check and tests/test_layout_faults.py plant it in a copy, and the check reports that group 1 has 3 units drawn and 4 in the schematic, and centroids 5328.8 nm apart.
 
-`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (the nine npn units, or the NMOS or PMOS channels of a MOS cell) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks, and the MOS arrays' own check below, run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
+`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (the npn units, or the NMOS or PMOS channels of a MOS cell) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks, and the MOS arrays' own check below, run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
 
 ### Emitter wiring resistance
 
-signoff extracts the npn13G2 wiring without resistance, so the bench gives the same dvbe_ratio on the schematic and on the extracted layout. The emitter wiring still carries each group's current. Q1 reaches E1 through one Via3 cut, while the eight Q2 units share the E2 trunk and one Via3 cut in each row, so the dVbe between the ports is larger than the dVbe of the junctions. The table gives this error at the reference's branch current of 1.045 uA in each group, from the kit's typical values of 0.088 Ohm/sq for Metal2 to Metal4 and 9 Ohm a cut for Via2 and Via3 (the Magic extraction file ihp-sg13g2-extract.tech, and the process specification, sections 2.13 and 2.14).
+signoff extracts the npn13G2 wiring without resistance, so the bench gives the same dvbe_ratio on the schematic and on the extracted layout. The emitter wiring still carries each group's current. In the 3x3, Q1 reaches E1 through one Via3 cut, while the eight Q2 units share the E2 trunk and one Via3 cut in each row, so the dVbe between the ports is larger than the dVbe of the junctions. In the 6x6, the four Q1 units share two Via3 cuts, one in each of rows 1 and 4, and the 32 Q2 units share six. The table gives this error at the reference's branch current of 1.045 uA in each group, from the kit's typical values of 0.088 Ohm/sq for Metal2 to Metal4 and 9 Ohm a cut for Via2 and Via3 (the Magic extraction file ihp-sg13g2-extract.tech, and the process specification, sections 2.13 and 2.14).
 
 | Cell | Q1 path | Q2 group, effective | dVbe error | Share of dVbe |
 |---|---|---|---|---|
-| npn_array_nx1 | 13.93 Ohm | 5.02 Ohm | +9.3 uV | 169 ppm |
-| npn_array_nx2 | 12.23 Ohm | 4.84 Ohm | +7.7 uV | 140 ppm |
-| npn_array_nx4 | 11.60 Ohm | 4.82 Ohm | +7.1 uV | 129 ppm |
+| npn_array_nx1 | 13.98 Ohm | 5.02 Ohm | +9.4 uV | 170 ppm |
+| npn_array_nx2 | 12.26 Ohm | 4.85 Ohm | +7.8 uV | 141 ppm |
+| npn_array_nx4 | 11.58 Ohm | 4.84 Ohm | +7.0 uV | 128 ppm |
+| npn_array_6x6 | 8.61 Ohm | 4.41 Ohm | +4.4 uV | 80 ppm |
 
-The resistances were computed twice, piece by piece from the drawn dimensions and by a short script outside the project that summed the same network from the GDS, and the two agree within 0.1% for npn_array_nx1. The Q2 figure weights each piece by the square of its share of the group current. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Via1 cuts inside the kit's cell are not counted and would add up to 1 uV of the same sign.
+The table was printed by this command on the layouts built at commit bee0a60:
+
+    python3 benches/npn_emitter_paths.py build/gds/npn_array_nx1.gds build/gds/npn_array_nx2.gds \
+        build/gds/npn_array_nx4.gds build/gds/npn_array_6x6.gds --dvbe-ratio 1.0235
+
+The script works from the built GDS, not from the generator's own coordinates. It traces E1 and E2 from their port labels to each unit's Via2 cuts, the Metal3 track under them, the Via3 cuts into the Metal4 trunk and the trunk up to the label, and reads the sheet and cut values from the default variant of the kit's extraction file. Both groups weight each piece by the square of its share of the group's current, which for the single Q1 unit of a 3x3 gives the plain path. The dVbe error is the current times the difference of the two figures. Its share is taken of the junctions' dVbe, dvbe_ratio times VT ln 8 at 27 C, with 1.0235 from the middle of the four cells' tt figures below. Emitter wiring of another form, such as a track without a Via3 cut or a Via2 cut outside the group's units, stops the script with a message.
+
+The 3x3 rows replace figures that an earlier session worked out twice, piece by piece and by a script outside the project (13.93, 12.23 and 11.60 Ohm for Q1, and 5.02, 4.84 and 4.82 Ohm for Q2). The two sets differ by at most 0.05 Ohm, or 0.1 uV of error. tests/test_emitter_paths.py holds npn_array_nx1 to a hand calculation from its drawn dimensions within 0.1% and to those earlier figures within 1%. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Metal2 plates and Via1 cuts inside the kit's cell are not counted, and the Via1 cuts would add up to 1 uV of the same sign.
 
 Note that `parasitics = "rc"` does not change this. With it set for npn_array_nx1, `signoff run signoff/primitives.toml --only pex,spec` extracted resistors on the VSS ring net only, the netlist that the bench ran held no wiring resistance, and dvbe_ratio read the same to the last printed digit.
 
-The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and prints dvbe_ratio, Vbe of Q1 less Vbe of Q2 over VT ln 8 at the simulated temperature. The values below are from `signoff run signoff/primitives.toml` on the extracted layouts, against the limits 0.97 to 1.07.
+The bench benches/npn_array.sp feeds each diode-connected group with 1 uA and prints dvbe_ratio, Vbe of Q1 less Vbe of Q2 over VT ln 8 at the simulated temperature. The values below are from `signoff run signoff/primitives.toml` at commit bee0a60 (SIGNOFF PASS) on the extracted layouts, against the limits 0.97 to 1.07. The three 3x3 columns read the same as in the earlier runs.
 
-| Corner | npn_array_nx1 | npn_array_nx2 | npn_array_nx4 |
-|---|---|---|---|
-| tt | 1.0238 | 1.0235 | 1.0234 |
-| ss_cold | 1.0127 | 1.0123 | 1.0121 |
-| ff_hot | 1.0407 | 1.0407 | 1.0409 |
+| Corner | npn_array_nx1 | npn_array_nx2 | npn_array_nx4 | npn_array_6x6 |
+|---|---|---|---|---|
+| tt | 1.0238 | 1.0235 | 1.0234 | 1.0234 |
+| ss_cold | 1.0127 | 1.0123 | 1.0121 | 1.0121 |
+| ff_hot | 1.0407 | 1.0407 | 1.0409 | 1.0414 |
 
 ## MOS mirrors and differential pairs
 
