@@ -38,7 +38,7 @@ RUNNING_WINDOW = 0.20
 # The op-amp's devices as the schematic draws them (w and l in um, fingers),
 # each at the current of one side of its two-unit tail
 OPAMP_PAIR = ("pmos", 280.0, 10.0, 28)
-OPAMP_MIRRORS = {"nmos": ("nmos", 24.0, 48.0, 6), "pmos": ("pmos", 8.0, 64.0, 2)}
+OPAMP_MIRRORS = {"nmos": ("nmos", 48.0, 48.0, 12), "pmos": ("pmos", 8.0, 64.0, 2)}
 OPAMP_NMOS_MIRRORS = 2
 OPAMP_CURRENT = DESIGN_CURRENT
 GM_STEP = 1.02
@@ -235,21 +235,31 @@ def trim_ranges(npn_typ, corner_shifts, drift, area_sigma, q1_units=Q1_UNITS, q2
     corner_shifts holds the flattest PTAT share at each corner less that at
     tt, and drift the sigma of the op-amp offset's change over temperature as
     a share of dVbe's. A constant offset only moves the magnitude code.
+
+    Each side of the range covers 3 sigma and the shifts that point its way.
+    The side above the nominal code is the shorter one, three codes and a
+    half step, against four and a half steps below.
     """
     dvbe = npn_typ["dvbe"]
     npn = npn_spread(npn_typ, area_sigma, q1_units, q2_units) / dvbe
-    corner = max(abs(shift) for shift in corner_shifts)
-    ratio = math.floor((3 * math.hypot(npn, drift) + corner) * 1000 + 0.5) / 1000
+    spread = 3 * math.hypot(npn, drift)
 
-    # The nominal design sits on a code, so a half step past the shorter side
-    # must still reach the range
-    step = ratio / (RATIO_CODES - 1 - RATIO_NOMINAL_CODE + 0.5)
+    def rounded(value):
+        return math.floor(value * 1000 + 0.5) / 1000
+
+    above = rounded(spread + max(0.0, *corner_shifts))
+    below = rounded(spread - min(0.0, *corner_shifts))
+    codes_above = RATIO_CODES - 1 - RATIO_NOMINAL_CODE + 0.5
+    codes_below = RATIO_NOMINAL_CODE + 0.5
+    step = max(above / codes_above, below / codes_below)
     return {
         "npn_sigma": npn,
         "npn_sigma_1x8": npn_spread(npn_typ, area_sigma, 1, 8) / dvbe,
         "offset_drift": drift,
-        "corner_shift": corner,
-        "ratio_range": ratio,
+        "corner_shift": max(abs(shift) for shift in corner_shifts),
+        "needed_above": above,
+        "needed_below": below,
+        "ratio_range": step * codes_above,
         "ratio_step": step,
         "ratio_low": -RATIO_NOMINAL_CODE * step,
         "ratio_high": (RATIO_CODES - 1 - RATIO_NOMINAL_CODE) * step,
@@ -863,10 +873,11 @@ def report(figures):
         ("op-amp offset drift, 1 sigma", f"{trim['offset_drift'] * 100:.3f}", "%", ""),
         ("flattest PTAT share, wcs and bcs against typ",
          f"{shifts['wcs'] * 100:+.2f}, {shifts['bcs'] * 100:+.2f}", "%", ""),
-        ("ratio range: 3 sigma of npn and drift, corner",
-         f"{3 * math.hypot(trim['npn_sigma'], trim['offset_drift']) * 100:.2f}, {trim['corner_shift'] * 100:.2f}",
+        ("3 sigma of the npn term and the drift", f"{3 * math.hypot(trim['npn_sigma'], trim['offset_drift']) * 100:.2f}",
          "%", ""),
-        ("ratio trim range", f"+-{trim['ratio_range'] * 100:.1f}", "%", ""),
+        ("ratio range needed above and below code 4",
+         f"+{trim['needed_above'] * 100:.1f}, -{trim['needed_below'] * 100:.1f}", "%", ""),
+        ("ratio trim reach, a half step past code 7", f"+{trim['ratio_range'] * 100:.2f}", "%", ""),
         ("ratio trim step, 8 codes", f"{trim['ratio_step'] * 100:.3f}", "%", ""),
         (f"ratio codes, nominal on code {RATIO_NOMINAL_CODE}",
          f"{trim['ratio_low'] * 100:+.1f} to {trim['ratio_high'] * 100:+.1f}", "%", ""),
@@ -923,7 +934,9 @@ def toml_text(figures):
               f"r1_over_r0 = {figures['ratio']:.3f}",
               f"box_tc_ppm = {result.box_tc:.1f}",
               "", "[trim]",
-              f"ratio_range_pct = {trim['ratio_range'] * 100:.1f}",
+              f"ratio_range_pct = {trim['ratio_range'] * 100:.3f}",
+              f"needed_above_pct = {trim['needed_above'] * 100:.1f}",
+              f"needed_below_pct = {trim['needed_below'] * 100:.1f}",
               f"ratio_step_pct = {trim['ratio_step'] * 100:.3f}",
               f"npn_sigma_pct = {trim['npn_sigma'] * 100:.3f}",
               f"offset_drift_pct = {trim['offset_drift'] * 100:.3f}",

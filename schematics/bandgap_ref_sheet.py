@@ -57,10 +57,10 @@ BIAS = [
 OPAMP = [
     ("M1", "pmos", "d1", "a", "tail", "tail", "280u", "10u", 28),
     ("M2", "pmos", "d2", "tap", "tail", "tail", "280u", "10u", 28),
-    ("M3", "nmos", "d1", "d1", "VSS", "VSS", "24u", "48u", 6),
-    ("M3C", "nmos", "p3", "d1", "VSS", "VSS", "24u", "48u", 6),
-    ("M4", "nmos", "d2", "d2", "VSS", "VSS", "24u", "48u", 6),
-    ("M4C", "nmos", "pgate", "d2", "VSS", "VSS", "24u", "48u", 6),
+    ("M3", "nmos", "d1", "d1", "VSS", "VSS", "48u", "48u", 12),
+    ("M3C", "nmos", "p3", "d1", "VSS", "VSS", "48u", "48u", 12),
+    ("M4", "nmos", "d2", "d2", "VSS", "VSS", "48u", "48u", 12),
+    ("M4C", "nmos", "pgate", "d2", "VSS", "VSS", "48u", "48u", 12),
     ("MP3", "pmos", "p3", "p3", "VDD", "VDD", "8u", "64u", 2),
     ("MP3C", "pmos", "pgate", "p3", "VDD", "VDD", "8u", "64u", 2),
     # Gate-line capacitor to VDD: an sg13_hv_pmos in inversion

@@ -183,8 +183,11 @@ def test_ratio_codes_place_the_nominal_on_code_4():
     assert trim["ratio_low"] == pytest.approx(-4 * trim["ratio_step"])
     assert trim["ratio_high"] == pytest.approx(3 * trim["ratio_step"])
 
-    # The shorter side, a half step past code 7, still reaches the range
+    # Each side, a half step past its end code, reaches what it needs, and
+    # the shorter side still reaches 3 sigma
     assert trim["ratio_high"] + trim["ratio_step"] / 2 == pytest.approx(trim["ratio_range"])
+    assert trim["ratio_high"] + trim["ratio_step"] / 2 >= trim["needed_above"] - 1e-12
+    assert -trim["ratio_low"] + trim["ratio_step"] / 2 >= trim["needed_below"] - 1e-12
     assert trim["ratio_high"] + trim["ratio_step"] / 2 >= 3 * trim["npn_sigma"]
 
     # Conductance below the sensed tap grows by one step a code
@@ -222,18 +225,32 @@ def test_npn_term_against_the_hand_figure():
     assert design["design"]["q1_units"] == 4 and design["design"]["q2_units"] == 32
     assert found == pytest.approx(hand, rel=0.05)
 
-    # Range from the terms, with unequal corner shifts in both orders
+    # Range from the terms, with unequal corner shifts in both orders: the
+    # shorter side above code 4 takes the upward shift, the longer side the
+    # downward one, and here the shorter side sets the step
     npn = {"dvbe": 55.05e-3, "vbe_per_ln": 26.48e-3}
+    npn_term = 26.48e-3 * math.sqrt(0.1 ** 2 / 4 + 0.1 ** 2 / 32) / 55.05e-3
+    spread = 3 * math.hypot(npn_term, 0.0007)
     for shifts in ([0.0, 0.0026, -0.0089], [0.0, -0.0089, 0.0026]):
         trim = sizing.trim_ranges(npn, shifts, 0.0007, area_sigma)
-        npn_term = 26.48e-3 * math.sqrt(0.1 ** 2 / 4 + 0.1 ** 2 / 32) / 55.05e-3
-        hand = 3 * math.hypot(npn_term, 0.0007) + 0.0089
-        print(f"shifts {shifts}: npn {trim['npn_sigma'] * 100:.4f} %, corner {trim['corner_shift'] * 100:.2f} %, "
-              f"range {trim['ratio_range'] * 100:.1f} % (hand {hand * 100:.3f} %), step {trim['ratio_step'] * 100:.3f} %")
+        hand = max((spread + 0.0026) / 3.5, (spread + 0.0089) / 4.5)
+        print(f"shifts {shifts}: npn {trim['npn_sigma'] * 100:.4f} %, needed +{trim['needed_above'] * 100:.1f} % "
+              f"and -{trim['needed_below'] * 100:.1f} %, step {trim['ratio_step'] * 100:.3f} % (hand {hand * 100:.3f} %)")
         assert trim["npn_sigma"] == pytest.approx(npn_term, rel=1e-6)
         assert trim["corner_shift"] == pytest.approx(0.0089)
-        assert abs(trim["ratio_range"] - hand) <= 0.0005
+        assert trim["needed_above"] == pytest.approx(spread + 0.0026, abs=0.0005)
+        assert trim["needed_below"] == pytest.approx(spread + 0.0089, abs=0.0005)
+        assert trim["ratio_step"] == pytest.approx(hand, abs=0.0005 / 3.5)
+        assert trim["ratio_step"] == pytest.approx(trim["needed_above"] / 3.5, rel=1e-12)
         assert trim["ratio_step"] == pytest.approx(trim["ratio_range"] / 3.5, rel=1e-12)
+
+    # A downward shift large enough for the longer side to set the step
+    for shifts in ([0.0, 0.001, -0.04], [0.0, -0.04, 0.001]):
+        trim = sizing.trim_ranges(npn, shifts, 0.0007, area_sigma)
+        print(f"shifts {shifts}: step {trim['ratio_step'] * 100:.3f} %")
+        assert trim["ratio_step"] == pytest.approx(trim["needed_below"] / 4.5, rel=1e-12)
+        assert 4.5 * trim["ratio_step"] == pytest.approx(spread + 0.04, abs=0.0005)
+        assert 3.5 * trim["ratio_step"] > spread + 0.001
 
 
 def test_offset_drift_on_hand_values():

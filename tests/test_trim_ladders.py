@@ -92,10 +92,10 @@ def test_ladders_follow_the_sizing(tmp_path):
 def test_broken_sizing_is_refused(tmp_path):
     good = SIZING.read_text()
     cases = {
-        "six segments": good.replace("segments = [", "segments = [", 1).replace(", 7.72]", "]"),
-        "negative": good.replace("segment = 6.16", "segment = -6.16"),
+        "six segments": re.sub(r"(segments = \[.*), [0-9.]+\]", r"\1]", good, count=1),
+        "negative": re.sub(r"^segment = ", "segment = -", good, count=1, flags=re.M),
         "missing": good.replace("[magnitude_ladder]", "[other]"),
-        "garbled": good.replace("bottom = 200.95", "bottom = 200.95x"),
+        "garbled": re.sub(r"^(bottom = [0-9.]+)$", r"\1x", good, count=1, flags=re.M),
     }
     for name, text in cases.items():
         assert text != good, name
