@@ -133,6 +133,27 @@ def pick_ratio(readings, targets, tilts=None):
     return nearest(range(RATIO_CODES), lambda code: abs(drifts[code] - targets.ratio_target), targets.nominal_ratio)
 
 
+def flattest_ratio_code(readings, target):
+    """The ratio code, as a real number, whose V(85)/V(27) - 1 meets the target between two read codes."""
+    drifts = []
+    for code in range(RATIO_CODES):
+        if code not in readings:
+            raise ReadingError(f"no reading for ratio code {code}")
+        v27, v85 = (check_reading(f"ratio {code} at {temperature:g} C", value)
+                    for temperature, value in zip((LOW, HIGH), readings[code]))
+        if v27 <= 0:
+            raise ReadingError(f"reading ratio {code} at 27 C is {v27!r}, not a positive voltage")
+        drifts.append(v85 / v27 - 1 - target)
+    for code, (low, high) in enumerate(zip(drifts, drifts[1:])):
+        if low == 0:
+            return float(code)
+        if low * high < 0:
+            return code + low / (low - high)
+    if drifts[-1] == 0:
+        return float(RATIO_CODES - 1)
+    raise ReadingError(f"no two ratio codes bracket the target of {target * 1e6:+.1f} ppm")
+
+
 def pick_magnitude(taps, middle):
     """The magnitude code whose tap puts the predicted box middle closest to 0.800 V."""
     if len(taps) != MAGNITUDE_CODES:

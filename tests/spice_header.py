@@ -7,22 +7,22 @@ from pathlib import Path
 NETLIST = Path("build/netlists/bandgap_ref.spice")
 
 
-def header(folder, seed=None, process="tt", temperature=27, vdd=3.3):
-    """Write the kit's typical-corner model lines, mismatch when a seed is given."""
+def header(folder, seed=None, process="tt", temperature=27, vdd=3.3, passives="typ"):
+    """Write the kit's model lines of a corner, typical passives and npn unless named, mismatch with a seed."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     suffix = "_mismatch" if seed is not None else ""
-    lines = [f"* {process}, seed {seed}",
+    lines = [f"* {process}, {passives}, seed {seed}",
              f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
              f".lib {models}/cornerMOShv.lib mos_{process}{suffix}",
-             f".lib {models}/cornerRES.lib res_typ{suffix}",
-             f".lib {models}/cornerCAP.lib cap_typ{suffix}",
-             f".lib {models}/cornerHBT.lib hbt_typ{suffix}",
+             f".lib {models}/cornerRES.lib res_{passives}{suffix}",
+             f".lib {models}/cornerCAP.lib cap_{passives}{suffix}",
+             f".lib {models}/cornerHBT.lib hbt_{passives}{suffix}",
              f".lib {models}/cornerDIO.lib dio_{process}",
              f".include {models}/sg13g2_bondpad.lib",
              (f".option seed={seed} " if seed is not None else ".option ") + "method=gear rshunt=1e12",
              f".temp {temperature:g}",
              f".param vdd={vdd:g}"]
-    path = Path(folder) / f"header_{process}_{seed}.spice"
+    path = Path(folder) / f"header_{process}_{passives}_{seed}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 

@@ -269,3 +269,30 @@ def test_missing_or_garbled_node_set_file_fails(tmp_path):
     empty.write_text("* no node sets\n.param bandgap_ref_pgate=2.2\n")
     with pytest.raises(calibrate.SimulationError, match="sets no node"):
         calibrate.nodeset_nodes(empty)
+
+
+def test_flattest_code_between_readings():
+    # Rising and falling drifts, the target at 0.3 steps past code 4, on
+    # code 1, just inside each end code and just past it
+    for sign in (1, -1):
+        drifts = {code: sign * (code - 4) * STEP for code in range(8)}
+        for offset, expected in ((0.3, 4.3), (-3.0, 1.0), (2.9, 6.9), (-3.9, 0.1)):
+            target = sign * offset * STEP
+            found = calibrate.flattest_ratio_code(ratio_readings(drifts), target)
+            print(f"sign {sign:+d}, target {offset:+.1f} steps: code {found:.6f}, expected {expected}")
+            assert found == pytest.approx(expected, abs=1e-9)
+        for offset in (3.1, -4.1):
+            with pytest.raises(ReadingError, match="no two ratio codes bracket"):
+                calibrate.flattest_ratio_code(ratio_readings(drifts), sign * offset * STEP)
+
+
+def test_flattest_code_refuses_missing_or_garbled_readings():
+    readings = ratio_readings(linear_drifts(0.0))
+    del readings[5]
+    with pytest.raises(ReadingError, match="no reading for ratio code 5"):
+        calibrate.flattest_ratio_code(readings, 0.0)
+    for bad in (float("nan"), "0.8", -0.8):
+        readings = ratio_readings(linear_drifts(0.0))
+        readings[2] = (bad, 0.8)
+        with pytest.raises(ReadingError, match="ratio 2 at 27 C"):
+            calibrate.flattest_ratio_code(readings, 0.0)

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -17,6 +18,9 @@ BRUTE_FORCE_SEEDS = [1, 2, 3, 6]
 # stopped reaching one
 END_CODE_SEEDS = [24]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Process and passive corner of each signoff corner whose flattest ratio code is read
+CORNERS = {"tt": ("tt", "typ"), "ss_cold": ("ss", "wcs"), "ff_hot": ("ff", "bcs")}
 
 
 @pytest.fixture(autouse=True)
@@ -214,3 +218,26 @@ def test_missing_kit_exits_1(tmp_path, monkeypatch, capsys):
     print(err)
     assert code == 1
     assert "PDK_ROOT is not set" in err
+
+
+def test_corner_shift_agrees_with_the_sizing(tmp_path):
+    """The schematic's flattest ratio code at ss_cold and ff_hot moves as the sizing's ideal core predicts."""
+    design = tomllib.loads(open(calibrate.SIZING).read())["trim"]
+    targets = calibrate.Targets.read()
+
+    def flattest(name):
+        process, passives = CORNERS[name]
+        folder = tmp_path / name
+        folder.mkdir()
+        with calibrate.Session(folder / "session", header(folder, process=process, passives=passives),
+                               netlist()) as session:
+            readings = calibrate.read_ratio_codes(session, calibrate.MAGNITUDE_MIDDLE)
+        return calibrate.flattest_ratio_code(readings, targets.ratio_target)
+
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        codes = dict(zip(CORNERS, pool.map(flattest, CORNERS)))
+    print("flattest ratio code: " + ", ".join(f"{name} {code:.3f}" for name, code in codes.items()))
+    for name, key in (("ss_cold", "shift_wcs_pct"), ("ff_hot", "shift_bcs_pct")):
+        shift = (codes[name] - codes["tt"]) * design["ratio_step_pct"]
+        print(f"{name}: schematic {shift:+.3f} %, sizing's ideal core {design[key]:+.3f} %")
+        assert abs(shift - design[key]) <= 0.2, name

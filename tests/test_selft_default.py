@@ -4,11 +4,12 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from spice_header import header, netlist
+from spice_header import header, netlist, npn_group
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 OPTRAN = "optran 1 1 1 100n 300u 0"
@@ -45,11 +46,20 @@ def npn_units(text):
     return re.findall(r"^X\S+ .* npn13G2 .*$", text, re.M)
 
 
+def unit_count():
+    """Units of Q1 and Q2 in the sizing, checked against the groups found from their nets."""
+    design = tomllib.loads(Path("schematics/bandgap_ref_sizing.toml").read_text())["design"]
+    text = netlist().read_text()
+    assert len(npn_group(text, "a")) == design["q1_units"]
+    assert len(npn_group(text, "qb")) == design["q2_units"]
+    return design["q1_units"] + design["q2_units"]
+
+
 def without_self_heating(folder):
     """The schematic netlist with every npn13G2 at selft=0, for comparison."""
     text = netlist().read_text()
     units = npn_units(text)
-    assert len(units) == 9, f"the schematic netlist holds {len(units)} npn units, not nine"
+    assert len(units) == unit_count(), f"the schematic netlist holds {len(units)} npn units"
     path = folder / "bandgap_ref_selft0.spice"
     path.write_text(re.sub(r"npn13G2 Nx=1$", "npn13G2 Nx=1 selft=0", text, flags=re.M))
     return path
@@ -72,7 +82,7 @@ def run_op(folder, name, deck, init=()):
 def test_schematic_keeps_the_kit_default():
     units = npn_units(netlist().read_text())
     print("\n".join(units))
-    assert len(units) == 9
+    assert len(units) == unit_count()
     assert not [unit for unit in units if "selft" in unit]
 
 
