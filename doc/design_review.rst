@@ -191,8 +191,8 @@ Before the single-stage gate drive and the degenerated mirror units went into th
    * - G8
      - The input pair sits only 57 mV above saturation at ff_hot, and the 4 + 32 npn pair of the plan will lower Vbe by about 36 mV more.
      - minor
-     - Not changed here. The NMOS diodes' W/L sets this margin against their noise, so the re-sizing for the 4 + 32 pair must revisit it.
-     - noted for the 4 + 32 pair; 0.06 V at ff_hot in the operating points above
+     - With the 4 + 32 pair the NMOS diodes and their copies went from 24 um by 48 um to 48 um by 48 um, which lowers their gate voltage by about 0.13 V at the same length, so their flicker noise stays where it was.
+     - Operating points on the nominal models, outside CI: the pair's source-drain voltage less its saturation voltage is 138 mV at ff_hot and 84 mV at sf with bcs, 125 C and 3.6 V, the least of eight corners and crossings (tt, ss_cold, ff_hot, sf with bcs or wcs, fs with bcs, ss with bcs, ff with wcs). With the 24 um diodes and the 4 + 32 pair these read 10 mV and -46 mV. The signoff run gives noise 18.31 uV at ff_hot (19.03 uV with the 24 um diodes) and a phase margin of 62.09 deg at ss_cold (66.19 deg)
    * - G9
      - The mirror poles of the op-amp put the loop phase at -160 to -173 deg at 100 kHz, with a gain margin of 14 to 16 dB.
      - minor
@@ -208,3 +208,38 @@ Before the single-stage gate drive and the degenerated mirror units went into th
      - minor
      - The hand estimate counts the op-amp's mirrors. MSH is now half a unit (8 um by 16 um) over twice the resistor.
      - tests/test_noise_estimate.py (second case 14.74 uV against the bench's 14.89 uV); tests/test_startup_current.py (MSH 1.25 uA against 4.05 uA in all at tt)
+
+Third review
+------------
+
+When the plan moved the reference to an npn pair of 4 + 32 units in a 6x6 array, one reviewer read the change against the specification and ran short ngspice checks on the schematic of that time with a 36-unit pair that was not yet re-sized. It found no serious fault. The table gives the four findings and what covers each now. The signoff figures are from ``signoff run signoff/bandgap_ref.toml`` on the re-sized schematic (SIGNOFF OPEN, only rows of the locked list pending) and from ``signoff run signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The ratio trim range was 3 sigma of the npn spread and the whole op-amp offset plus the npn corner shift of dVbe. That corner term is near zero, a constant offset moves the magnitude code and not the ratio code, and what moves the flattest ratio code over the corners is Vbe and the resistor TC. For 4 + 32 the old rule gave about 7.8% with the side above code 4 reaching only +6.7%.
+     - moderate
+     - avegap.sizing measures the flattest PTAT share of its ideal core at the wcs and bcs passive and npn corners (+0.26% and -0.89% against typ) and the drift of the op-amp offset from -40 C to 125 C from gm/Id of the op-amp's devices (0.07% of dVbe, 1 sigma). Each side of the range covers 3 sigma of the npn term and the drift (7.66%) plus the shifts that point its way, and the step is the larger of the two sides over its codes: +7.9% over 3.5 steps and -8.5% over 4.5 steps give 2.257%. The npn term now takes the simulated slope of Vbe against ln I, which carries the model's nf.
+     - tests/test_sizing.py holds the npn term to 10% a unit by hand for 4 + 32 and 1 + 8, the sides and the step with unequal shifts in both orders, the drift and the flattest share on hand values. tests/test_calibration_runs.py reads the schematic's flattest ratio code at ss_cold and ff_hot, +0.19% and -0.81% against the sizing's +0.26% and -0.89%. In the signoff run the calibrated box over the 40 samples is 18.37 ppm/C at worst and 9.14 ppm/C in the median, with ratio codes 2 to 6 and no end code
+   * - T2
+     - Code and tests found Q1 and Q2 by instance name (XQ1, XQ2A to XQ2H) and counted 8 units. A Q1 unit that kept the name XQ1 would make the noise estimate read Q1's emitter resistance four times high and flip the sign of its divisor.
+     - moderate
+     - The unit counts are parameters of the sizing (``--q1-units``, ``--q2-units``) and are written into the sizing file, which the schematic script reads. Every test finds each group from its collector and base nets.
+     - tests/spice_header.py (npn_group, with its own test of a misnamed unit), used by tests/test_bandgap_schematic.py, tests/test_noise_estimate.py, tests/test_selft_default.py and tests/test_bandgap_sheet.py; the npn-array check reads the groups from the C1 and C2 nets of the array's netlist
+   * - T3
+     - Nothing measured the drawn dVbe of the 6x6 array. The npn_dvbe bench and the emitter-resistance table covered the 3x3 cells only.
+     - minor
+     - The 6x6 array is a cell of the primitives configuration with its own npn_dvbe instance and a row in the emitter-path table.
+     - npn_array_6x6 clean in DRC and LVS, npn_dvbe 1.0234 (tt), 1.0121 (ss_cold) and 1.0414 (ff_hot); emitter paths 8.61 Ohm for Q1 against 4.41 Ohm for the Q2 group, +4.4 uV (benches/npn_emitter_paths.py, tests/test_emitter_paths.py)
+   * - T4
+     - The plan still gave 1 + 8 figures: the residual TC of the trim, the op-amp's input common mode and the operating point's Vbe.
+     - minor
+     - Reworded in the plan. The project's own figures come from the sizing and the signoff run of the re-sized schematic.
+     - README (the sizing table: Vbe of Q1 631.7 mV at 1.121 uA; the op-amp's input common mode at Vbe of Q1)

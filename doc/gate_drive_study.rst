@@ -342,3 +342,8 @@ Choice
 ------
 
 The chosen circuit meets both goals at every corner with margin, 17.7 uV against 20 uV at ff_hot, and 53.4 dB against 40 dB at ss_cold, with a phase margin of at least 64 deg, and it keeps every other row met on the schematic (see README). K has slightly less noise and PSRR at 100 kHz, but the NMOS diodes of 24 um by 48 um and the 48 um capacitor take 4,400 um2 less gate area for 1.0 uV more noise at ff_hot. The cost is area. The estimate of ``python3 -m avegap.area build/netlists/bandgap_ref.spice`` grows from 27,800 um2 before the change to 65,700 um2, against the goal of 40,000 um2. The input pair (5,600 um2 of gate), the four NMOS diodes (4,600 um2), the mirror units (2,900 um2), the capacitor (2,300 um2) and the degeneration resistors (3,900 um2) make up most of the growth. The noise budget is set by the pair, which gives 37% of the noise power at tt, so a smaller pair would need a lower-noise topology, for example a chopped amplifier, to keep the noise goal.
+
+After the 4 + 32 npn pair
+-------------------------
+
+The 4 + 32 npn pair runs each Q1 unit at a quarter of the old current density, so the op-amp's common mode, Vbe of Q1, fell by about 35 mV and the input pair's source with it. With the 24 um by 48 um NMOS diodes the pair's source-drain voltage then lay only 10 mV above its saturation voltage at ff_hot and 46 mV below it at sf with bcs passives, 125 C and 3.6 V, where the pair's output conductance rose tenfold. The diodes and their copies are therefore 48 um by 48 um (twelve fingers of 4 um) in schematics/bandgap_ref.sch, which lowers their gate voltage by about 0.13 V at the same length, so their flicker noise stays where it was. On the nominal models the pair now sits 138 mV above saturation at ff_hot and 84 mV at the sf crossing, the least of eight corners and crossings. ``signoff run signoff/bandgap_ref.toml`` gives 18.31 uV of noise at ff_hot (19.03 uV with the 24 um diodes and the 4 + 32 pair), 53.29 dB of PSRR at 10 kHz at ss_cold and a phase margin of 62.09 deg at ss_cold. The diodes add 4,600 um2 of gate area, and the area estimate grows to 80,500 um2 with the 36 npn units.

@@ -11,7 +11,7 @@ import pytest
 from avegap import calibrate
 from spice_header import header, netlist
 
-# Samples of signoff's mismatch seeds. Seed 6 calibrates to ratio code 7, an end code.
+# Samples of signoff's mismatch seeds
 BRUTE_FORCE_SEEDS = [1, 2, 3, 6]
 
 # A seed whose flattest ratio code is an end code, added when the first four
@@ -116,7 +116,7 @@ def test_ratio_choice_equals_brute_force(brute_force_results, seed):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss avegap:miss:brute_force_end_code: after the gate-drive change the routine picks codes 5, 4, 5 and 3 "
+    "listed miss avegap:miss:brute_force_end_code: with the 4 + 32 pair the routine picks codes 4, 5, 4 and 2 "
     "at seeds 1, 2, 3 and 6, so none of them reaches an end code"))
 def test_brute_force_covers_an_end_code(brute_force_results):
     ends = [seed for seed, (chosen, _) in brute_force_results.items()
@@ -147,7 +147,8 @@ def test_nominal_design_calibrates_to_its_own_code(tmp_path):
         result = calibrate.calibrate(session, targets)
 
         # Lengthen or shorten the bottom of R0, below the sensed tap, by up to
-        # about one ratio step (4.3 % of 58 kohm is about 10 um of rppd)
+        # about two and a half ratio steps (2.26 % of 49 kohm is about 4.3 um
+        # of rppd)
         boxes = {}
 
         def box(change):

@@ -2,7 +2,7 @@
 
 avegap is a Python library of layout primitives for IHP SG13G2, written with klayout.db and its own device generators, and the analog blocks that are built from it: a trimmed current-mode (Banba) bandgap reference that gives 0.800 V and a zero-TC current from 3.3 V, and a bias bank with eight cascoded 5 uA outputs. Each block is drawn from source, simulated with the kit's models and judged by the sign-off command.
 
-The first primitive is the common-centroid npn13G2 array that the reference is built around. Its centre unit (Q1) and the eight units around it (Q2) form the 1:8 pair, inside a closed p+ ring tied to VSS, and a 6x6 form holds the same ratio in 4 and 32 units. The interdigitated sg13_hv mirrors and differential pairs follow, drawn by the project's own MOS generator inside p+ or n-well rings. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
+The first primitive is the common-centroid npn13G2 array that the reference is built around. Its 3x3 form has the centre unit as Q1 and the eight units around it as Q2, and its 6x6 form, which the reference uses, holds the same 1:8 ratio in 4 and 32 units, each inside a closed p+ ring tied to VSS. The interdigitated sg13_hv mirrors and differential pairs follow, drawn by the project's own MOS generator inside p+ or n-well rings. The reference itself is drawn as an xschem schematic and signed off on the schematic until its layout exists.
 
 ## Getting started
 
@@ -99,7 +99,7 @@ The table was printed by this command on the layouts built at commit bee0a60:
     python3 benches/npn_emitter_paths.py build/gds/npn_array_nx1.gds build/gds/npn_array_nx2.gds \
         build/gds/npn_array_nx4.gds build/gds/npn_array_6x6.gds --dvbe-ratio 1.0235
 
-The script works from the built GDS, not from the generator's own coordinates. It traces E1 and E2 from their port labels to each unit's Via2 cuts, the Metal3 track under them, the Via3 cuts into the Metal4 trunk and the trunk up to the label, and reads the sheet and cut values from the default variant of the kit's extraction file. Both groups weight each piece by the square of its share of the group's current, which for the single Q1 unit of a 3x3 gives the plain path. The dVbe error is the current times the difference of the two figures. Its share is taken of the junctions' dVbe, dvbe_ratio times VT ln 8 at 27 C, with 1.0235 from the middle of the four cells' tt figures below. Emitter wiring of another form, such as a track without a Via3 cut or a Via2 cut outside the group's units, stops the script with a message.
+The script works from the built GDS, not from the generator's own coordinates. It traces E1 and E2 from their port labels to each unit's Via2 cuts, the Metal3 track under them, the Via3 cuts into the Metal4 trunk and the trunk up to the label, and reads the sheet and cut values from the default variant of the kit's extraction file. Both groups weight each piece by the square of its share of the group's current, which for the single Q1 unit of a 3x3 gives the plain path. The dVbe error is the current times the difference of the two figures. The 1.045 uA is the Q1 current of the reference's 1 + 8 design. The reference's 4 + 32 design runs 1.121 uA in each group at 27 C, where `--current 1.121e-6 --dvbe-ratio 1.0234` gives npn_array_6x6 +4.7 uV, or 86 ppm. Its share is taken of the junctions' dVbe, dvbe_ratio times VT ln 8 at 27 C, with 1.0235 from the middle of the four cells' tt figures below. Emitter wiring of another form, such as a track without a Via3 cut or a Via2 cut outside the group's units, stops the script with a message.
 
 The 3x3 rows replace figures that an earlier session worked out twice, piece by piece and by a script outside the project (13.93, 12.23 and 11.60 Ohm for Q1, and 5.02, 4.84 and 4.82 Ohm for Q2). The two sets differ by at most 0.05 Ohm, or 0.1 uV of error. tests/test_emitter_paths.py holds npn_array_nx1 to a hand calculation from its drawn dimensions within 0.1% and to those earlier figures within 1%. The error raises dvbe_ratio by at most 0.00017 and is far inside the limits. At the kit's largest values (20 Ohm a cut, 0.103 Ohm/sq) it grows to about 20 uV. The units' own Metal2 plates and Via1 cuts inside the kit's cell are not counted, and the Via1 cuts would add up to 1 uV of the same sign.
 
@@ -191,7 +191,7 @@ The Pelgrom column is computed by tests/test_mos_benches.py from the kit's own m
 
 ## The bandgap reference
 
-bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the PTAT resistor R0 in branch B equal to node a of branch A, so the branch current is Vbe/R1 plus dVbe/R0 and has no first-order temperature coefficient. A cascoded sg13_hv_pmos mirror copies that current into branch A, branch B, the output ladder R2 (VREF is its tap) and two units for IZTC. R2 holds a series rhigh part of 6.88% that cancels the +170 ppm/C of rppd, so VREF and IZTC are flat together. R1a is drawn 3% above R1b, which drives the core out of its low-current states. R2 and R0 are the trim ladders: TRIM_MAG[4:0] picks the tap of R2 that is VREF, and TRIM_RATIO[2:0] picks the tap of R0 that the op-amp senses.
+bandgap_ref is a current-mode (Banba) reference. Q1 is four npn13G2 units in parallel and Q2 is 32, each unit a kit instance with Nx = 1, as the 6x6 array draws them. The op-amp holds the tap of the PTAT resistor R0 in branch B equal to node a of branch A, so the branch current is Vbe/R1 plus dVbe/R0 and has no first-order temperature coefficient. A cascoded sg13_hv_pmos mirror copies that current into branch A, branch B, the output ladder R2 (VREF is its tap) and two units for IZTC. R2 holds a series rhigh part of 6.88% that cancels the +170 ppm/C of rppd, so VREF and IZTC are flat together. R1a is drawn 3% above R1b, which drives the core out of its low-current states. R2 and R0 are the trim ladders: TRIM_MAG[4:0] picks the tap of R2 that is VREF, and TRIM_RATIO[2:0] picks the tap of R0 that the op-amp senses.
 
 | Port | Type | Description |
 |---|---|---|
@@ -203,7 +203,7 @@ bandgap_ref is a current-mode (Banba) reference. The op-amp holds the tap of the
 | TRIM_MAG[4:0] | digital input | magnitude code, static at VDD or VSS |
 | TRIM_RATIO[2:0] | digital input | PTAT/CTAT-ratio code, static at VDD or VSS |
 
-The op-amp is a single-stage current-mirror amplifier whose output is the mirror gate line pgate. Its PMOS input pair (280 um by 10 um a device, bulk on its own tail in its own well) feeds two NMOS diodes of 24 um by 48 um. M4C copies M2's current out of pgate, and M3C with a PMOS mirror of 8 um by 64 um copies M1's current into it. A 48 um by 48 um sg13_hv_pmos in inversion (MCG) between pgate and VDD and the gate capacitance of the mirror units set the loop's dominant pole at pgate, and hold the mirrors' source-gate voltage when VDD moves faster than the loop can follow. Every device on pgate is one unit, a 16 um by 16 um sg13_hv_pmos under a 300 kOhm rppd degeneration resistor (0.5 um by 581 um) from VDD, so the resistor rather than the transistor sets most of the unit's current noise. The op-amp's tail is two units (5 uA). doc/gate_drive_study.rst gives the options that were tried and why this one was chosen.
+The op-amp is a single-stage current-mirror amplifier whose output is the mirror gate line pgate. Its PMOS input pair (280 um by 10 um a device, bulk on its own tail in its own well) takes Vbe of Q1 as its common mode, about 0.48 V at 125 C and 0.72 V at -40 C, and feeds two NMOS diodes of 48 um by 48 um. The diodes' gate voltage sets the pair's source-drain headroom, which is least at ff_hot and at sf with bcs passives at 125 C (138 mV and 84 mV above saturation on the nominal models). M4C copies M2's current out of pgate, and M3C with a PMOS mirror of 8 um by 64 um copies M1's current into it. A 48 um by 48 um sg13_hv_pmos in inversion (MCG) between pgate and VDD and the gate capacitance of the mirror units set the loop's dominant pole at pgate, and hold the mirrors' source-gate voltage when VDD moves faster than the loop can follow. Every device on pgate is one unit, a 16 um by 16 um sg13_hv_pmos under a 300 kOhm rppd degeneration resistor (0.5 um by 581 um) from VDD, so the resistor rather than the transistor sets most of the unit's current noise. The op-amp's tail is two units (5 uA). doc/gate_drive_study.rst gives the options that were tried and why this one was chosen.
 
 The start-up copies the core current into a sense resistor that is 70% rhigh and 30% rppd, so its release point tracks the Vbe of the low-current states over temperature. An NMOS inverter with a weak pull-up drives the pull-down on pgate. A second, switched copy of the core current adds hysteresis once the core runs.
 
@@ -217,12 +217,12 @@ The nets that the benches force or probe carry these labels, which the layout wi
 
 | Kind | Device area | Spacing factor | Spaced area |
 |---|---|---|---|
-| MOS | 22,165 um2 | 1.5 | 33,248 um2 |
-| resistor | 9,234 um2 | 2 | 18,467 um2 |
-| npn | 428 um2 | 2 | 856 um2 |
-| routing | | 1.25 | 65,714 um2 |
+| MOS | 28,412 um2 | 1.5 | 42,618 um2 |
+| resistor | 9,185 um2 | 2 | 18,369 um2 |
+| npn | 1,713 um2 | 2 | 3,425 um2 |
+| routing | | 1.25 | 80,516 um2 |
 
-The estimate is 65,700 um2 against the goal of 40,000 um2 (27,800 um2 before the gate-drive change). The input pair, the op-amp's NMOS diodes, the gate-line capacitor, the mirror units and their degeneration resistors carry the growth; doc/gate_drive_study.rst gives the cost of each option. The area row stays open until the layout is drawn.
+The estimate is 80,500 um2 against the goal of 40,000 um2. It was 27,800 um2 before the gate-drive change and 65,700 um2 before the 4 + 32 pair, whose 36 npn units and the op-amp's NMOS diodes, widened from 24 um to 48 um for the input pair's headroom, add 14,800 um2 between them. The input pair, the op-amp's NMOS diodes, the gate-line capacitor, the mirror units and their degeneration resistors carry the growth, and doc/gate_drive_study.rst gives the cost of each option of the gate drive. The area row stays open until the layout is drawn.
 
 ### Trim ladders
 
@@ -231,9 +231,9 @@ Both trims select a tap of an rppd ladder through a binary tree of sg13_hv_nmos 
 | Trim | Ladder | Codes | Step | Range |
 |---|---|---|---|---|
 | Magnitude, TRIM_MAG[4:0] | R2: 31 equal rppd segments of 6.16 um above 1060.07 um of rppd and 14.79 um of rhigh. Code 0 is the lowest tap and code 31 is the top of R2. | 32 | 0.516% of VREF | -8.0% to +8.0% about the middle of codes 15 and 16 |
-| Ratio, TRIM_RATIO[2:0] | R0: 7 rppd segments above a fixed bottom part. Code 0 senses the top of R0 (node b) and code 7 the lowest tap. | 8 | 4.314% of the PTAT current | -17.3% to +12.9%, with the nominal design on code 4 |
+| Ratio, TRIM_RATIO[2:0] | R0: 7 rppd segments (5.20 um to 3.88 um) above a fixed bottom part of 192.23 um. Code 0 senses the top of R0 (node b) and code 7 the lowest tap. | 8 | 2.257% of the PTAT current | -9.0% to +6.8%, with the nominal design on code 4 |
 
-The ratio taps are placed so that the conductance below the sensed tap grows by the same step from code to code. The PTAT current and the PTAT part that the resistance above the tap adds to branch B both scale with that conductance, so the steps of V(85 C) - V(27 C) are even. The nominal design lands on code 4 and not between two codes, because the residual TC is about 12 ppm/C for every 1% of PTAT error.
+The ratio taps are placed so that the conductance below the sensed tap grows by the same step from code to code. The PTAT current and the PTAT part that the resistance above the tap adds to branch B both scale with that conductance, so the steps of V(85 C) - V(27 C) are even. The nominal design lands on code 4 and not between two codes, because the residual TC is about 12 ppm/C for every 1% of PTAT error. The step is what the sizing needs to cover the spread, as described under Sizing below.
 
 The rhigh part of R2 lies below tap 0, so its share of the resistance below VREF, and with it the TC of that resistance, changes from tap to tap: from -15.2 ppm/C at code 0 to +12.2 ppm/C at code 31, against code 16. The calibration allows for this, as described below.
 
@@ -247,7 +247,7 @@ The routine follows a tester's steps at 3.3 V:
 
 1. It reads all 32 magnitude taps at 27 C at ratio code 4 in one operating point, since no switch carries current, and picks the tap that puts the flattest box's middle at 0.800 V.
 2. At that tap it reads VREF at 27 C and 85 C for each of the eight ratio codes, one temperature sweep each.
-3. For each ratio code it predicts the magnitude code that the code will need, by scaling the taps of step 1 with that code's reading at 27 C, and adds the TC change of that tap to the code's V(85)/V(27) - 1. It picks the ratio code whose corrected figure lies closest to the sizing's prediction for the flattest box, -188.9 ppm. Ties go to the code nearer code 4, then to the lower code.
+3. For each ratio code it predicts the magnitude code that the code will need, by scaling the taps of step 1 with that code's reading at 27 C, and adds the TC change of that tap to the code's V(85)/V(27) - 1. It picks the ratio code whose corrected figure lies closest to the sizing's prediction for the flattest box, -258.1 ppm. Ties go to the code nearer code 4, then to the lower code.
 4. It reads the 32 taps again at the chosen ratio code and picks the tap that puts the predicted box middle at 0.800 V. The box is predicted from the two readings and the curvature that the sizing fits to its ideal core.
 
 The whole calibration and the measurement run in one ngspice session in pipe mode, so every reading sees the same mismatch sample. The codes change with alterparam and reset, and ngspice keeps the sample across a reset because the header holds `.option seed`. Every operating point after a reset starts from node sets taken from the last converged reading at 27 C.
@@ -256,24 +256,42 @@ The routine then measures the chip from -40 C to 125 C at 3.3 V and from 3.0 V t
 
 ### Sizing
 
-`python3 -m avegap.sizing` recomputes the core from the kit's models by ngspice runs at the design current, and writes the design values that the schematic uses to build/sizing/bandgap_ref_sizing.toml. The committed copy, schematics/bandgap_ref_sizing.toml, is held equal to it by a [[rebuilt]] entry, and tests hold the schematic's resistor lengths and the trim ladders equal to it. The ratio trim range is three sigma of the npn and op-amp errors plus the npn corner shift. The step is that range over 3.5 codes, so that a half step past the shorter side still reaches the range. The calibration figures come from a cubic fit of the ideal core's VREF from -40 C to 125 C. These figures are from that command:
+`python3 -m avegap.sizing` recomputes the core from the kit's models by ngspice runs at the design current, and writes the design values that the schematic uses to build/sizing/bandgap_ref_sizing.toml. The unit counts of Q1 and Q2 are parameters (`--q1-units 4 --q2-units 32`, the defaults), and the sizing simulates every unit as its own instance. The committed copy, schematics/bandgap_ref_sizing.toml, is held equal to the built one by a [[rebuilt]] entry, and tests hold the schematic's resistor lengths, its npn units and the trim ladders equal to it. The calibration figures come from a cubic fit of the ideal core's VREF from -40 C to 125 C.
+
+The ratio trim must cover what moves the flattest ratio code from chip to chip and from corner to corner. A constant op-amp offset moves only the magnitude code, so it stays out. Three terms go in:
+
+- The npn spread. The kit gives every npn13G2 instance its own area with a 10% sigma, so dVbe has a sigma of the slope of Vbe against ln I (the simulated one, so the model's nf of about 1.02 is in it) times 0.1 sqrt(1/4 + 1/32).
+- The drift of the op-amp offset from -40 C to 125 C, as a share of the change of dVbe. Each mirror of the output stage adds its Vt mismatch times the ratio of its gm/Id to the pair's, and every current-factor mismatch adds itself over the pair's gm/Id. The pair's own Vt mismatch does not drift. gm/Id is simulated for each of the op-amp's devices at -40 C and 125 C, and the kit's mismatch coefficients come from its mismatch file.
+- The shift of the flattest PTAT share of the ideal core at the wcs and bcs corners of the passives and the npn, against typ. The shift that points up adds to the side above code 4, and the one that points down to the side below it.
+
+The side above code 4 is three codes and a half step, the side below four and a half steps, and the step is the larger of the two sides' needs over their codes. These figures are from the sizing command as committed:
 
 | Figure | Model | Notes, for comparison only |
 |---|---|---|
 | VT ln 8 at 300.15 K | 53.78 mV | |
-| Vbe of Q1 at 1.045 uA | 666.5 mV | |
-| dVbe/dT of Q1 | -1.403 mV/K | about -2.2 mV/K (Basic principle of the bandgap reference circuit, section 1) |
-| dVbe of the 1:8 pair | 55.07 mV | |
+| Vbe of Q1 (four units) at 1.121 uA | 631.7 mV | |
+| dVbe/dT of Q1 | -1.525 mV/K | about -2.2 mV/K (Basic principle of the bandgap reference circuit, section 1) |
+| dVbe/d(ln I) of Q1 | 26.48 mV | VT = 25.86 mV |
+| dVbe of the pair | 55.05 mV | |
 | d(dVbe)/dT per unit ln ratio | +0.0926 mV/K | +0.086 mV/K (same, section 1) |
-| R1/R0, first order at 27 C | 8.277 | |
-| R1b/R0L for the flattest box, ratio code 4 | 7.618 | R3/R1 = 2.3066 belongs to another topology (same, section 1.1) |
+| R1/R0, first order at 27 C | 8.910 | |
+| R1b/R0L for the flattest box, ratio code 4 | 8.422 | R3/R1 = 2.3066 belongs to another topology (same, section 1.1) |
 | rhigh fraction of R2 | 0.0688 | |
-| Ratio trim range and step | +-15.1%, 4.314% | |
-| Ratio codes, nominal on code 4 | -17.3% to +12.9% | |
+| npn dVbe sigma, 1 + 8 units | 2.809 mV, 5.10% | for comparison |
+| npn dVbe sigma, 4 + 32 units | 1.404 mV, 2.55% | |
+| op-amp offset sigma, constant | 0.183 mV, 0.33% | moves the magnitude code only |
+| op-amp offset drift, 1 sigma | 0.071% | |
+| flattest PTAT share at wcs and bcs against typ | +0.26%, -0.89% | |
+| 3 sigma of the npn spread and the drift | 7.66% | |
+| Needed above and below code 4 | +7.9%, -8.5% | |
+| Ratio trim step | 2.257% | set by the side above code 4 |
+| Ratio codes, nominal on code 4 | -9.0% to +6.8% | |
 | Magnitude trim range and step | +-8.0%, 0.516% | |
-| Box TC of the ideal core at the flattest ratio | 2.2 ppm/C | |
-| V(85)/V(27) - 1 of the flattest box | -188.9 ppm | |
-| Curvature a2 and a3 of V/V(27) about 27 C | -0.0675 ppm/C2, +0.000345 ppm/C3 | |
+| Box TC of the ideal core at the flattest ratio | 2.1 ppm/C | |
+| V(85)/V(27) - 1 of the flattest box | -258.1 ppm | |
+| Curvature a2 and a3 of V/V(27) about 27 C | -0.0661 ppm/C2, +0.000683 ppm/C3 | |
+
+The corner shift is checked against the schematic by tests/test_calibration_runs.py, which reads VREF at 27 C and 85 C at every ratio code at tt, ss_cold and ff_hot and finds where V(85)/V(27) - 1 meets the sizing's target. The schematic's flattest code moves by +0.19% at ss_cold and -0.81% at ff_hot, against the sizing's +0.26% and -0.89%. The ideal core leaves out the op-amp and the mirror, which account for the rest. Before the 4 + 32 pair, the 1 + 8 pair with a ratio step of 4.314% calibrated to a box of 37.26 ppm/C at worst and 17.52 ppm/C in the median over the same 40 samples (a signoff run of the schematic of that time).
 
 ### Simulation settings
 
@@ -285,7 +303,7 @@ The schematic instantiates the kit's npn13G2 units at the kit's self-heating def
 | A supply ramp from 0 V, then Newton from node sets moved to the ramp's end (a whole signoff run) | 3 of 40 startup samples, 2 of 3 trim corners, 19 of 43 calibrations |
 | ngspice's transient operating point alone, 300 us in 100 ns steps, no Newton first (a whole signoff run) | 1 of 9 supply points (ff_hot, 125 C) and all 43 calibrations |
 
-Under the single-stage gate drive with degenerated units, Newton from the node sets with selft=1 found the running state in 120 of 120 samples (40 each at tt, ss_cold and ff_hot, outside CI), and a whole `signoff run signoff/bandgap_ref.toml` with selft=1 ended SIGNOFF OPEN with the same rows met as with selft=0, VREF about 65 uV lower and no other figure moved by more than 0.3 us or 0.1 ppm/C. An intermediate version of the change, with tail cascodes and MPC 1 um by 50 um, still stopped one start-up transient (tt sample 6, "Timestep too small" at Q1). The schematic therefore carries the kit's default, and tests/test_selft_default.py checks that, runs tt sample 18 (the sample that failed before) and measures the self-heating shift at tt: VREF 0.801906 V with selft=1 against 0.801971 V with selft=0, 65 uV. The sizing code's own npn units keep selft=0, since their currents are ideal and the self-heating shift is far below its resolution.
+Under the single-stage gate drive with degenerated units, Newton from the node sets with selft=1 found the running state in 120 of 120 samples (40 each at tt, ss_cold and ff_hot, outside CI), and a whole `signoff run signoff/bandgap_ref.toml` with selft=1 ended SIGNOFF OPEN with the same rows met as with selft=0, VREF about 65 uV lower and no other figure moved by more than 0.3 us or 0.1 ppm/C. An intermediate version of the change, with tail cascodes and MPC 1 um by 50 um, still stopped one start-up transient (tt sample 6, "Timestep too small" at Q1). The schematic therefore carries the kit's default, and tests/test_selft_default.py checks that, runs tt sample 18 (the sample that failed before, 0.807142 V with the 4 + 32 pair) and measures the self-heating shift at tt: VREF 0.801919 V with selft=1 against 0.801938 V with selft=0, 19 uV. With the 1 + 8 pair, whose Q1 ran four times the current of each unit now, the shift was 65 uV. The sizing code's own npn units keep selft=0, since their currents are ideal and the self-heating shift is far below its resolution.
 
 The benches start their operating points from the block's node sets, schematics/bandgap_ref_nodeset.spice, a view of the block that every bench and `python3 -m avegap.calibrate` include. `python3 schematics/bandgap_ref_nodeset.py build/netlists/bandgap_ref.spice --out schematics/bandgap_ref_nodeset.spice` types it out from plain operating points at tt and 27 C, and a test holds the committed file equal to a fresh one, so run it again after any change of the schematic. Each node set is a parameter, so a deck can move it with alterparam. To use it in your own deck, name the instance xdut, give the supply as a parameter and include the file:
 
@@ -332,42 +350,42 @@ Settling is the time from the end of the ramp, or from time zero in the forced c
 
 tests/test_benches.py runs the startup bench on a stand-in whose VREF settles with a time constant of 2 us once the supply passes 2.5 V. The 10 us ramp reads 6.63 us against 6.79 us by hand (2.5 V at 7.58 us, plus tau ln 100, less the 10 us of the ramp), and the same bench with its band widened to 10% (tests/faults/startup_band_widened.patch) reads 2.13 us and fails that test.
 
-These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (SIGNOFF OPEN), before any layout, after the single-stage gate drive and the degenerated mirror units went in, with the npn units at the kit's self-heating default:
+These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (SIGNOFF OPEN), before any layout, with the 4 + 32 npn pair, the re-sized ratio trim and the 48 um NMOS diodes, and the npn units at the kit's self-heating default:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| supply, supply_mc | at most 40 uA | 35.04 uA, 33.18 uA | ff_hot at -40 C, tt sample 26 |
-| startup_ramp_10us, _mc | at most 50 us | 13.39 us, 8.44 us | ss_cold, tt sample 26 |
+| supply, supply_mc | at most 40 uA | 35.05 uA, 32.67 uA | ff_hot at -40 C, tt sample 14 |
+| startup_ramp_10us, _mc | at most 50 us | 15.11 us, 12.36 us | ff_hot, tt sample 24 |
 | startup_ramp_1ms, _mc | at most 50 us | 0 us, 0 us | every run |
-| startup_zero_state, _mc | at most 50 us | 17.13 us, 13.63 us | ss_cold, tt sample 26 |
-| startup_off, _mc | at most 0.1 V | 6.6 mV, 3.9 mV | ff_hot, tt sample 36 |
+| startup_zero_state, _mc | at most 50 us | 16.88 us, 11.88 us | ff_hot, tt sample 12 |
+| startup_off, _mc | at most 0.1 V | 6.6 mV, 3.7 mV | ff_hot, tt sample 12 |
 | mirror, mirror_mc | -2% to 2% | 0.0045%, 0.40% (3 sigma) | ss_cold, tt |
-| stability (own, printed) | at least 45 deg | 64.13 deg (66.72 at tt, 69.24 at ff_hot) | ss_cold |
-| startup_release (printed) | 60% to 85% | 65.2% (72.1% at tt, 70.8% at ss_cold) | ff_hot |
+| stability (own, printed) | at least 45 deg | 62.09 deg (64.84 at tt, 67.36 at ff_hot) | ss_cold |
+| startup_release (printed) | 60% to 85% | 65.1% (72.1% at tt, 70.8% at ss_cold) | ff_hot |
 | startup_current (printed) | none | 3.69 uA to 4.42 uA (4.05 at tt, 12.8% of the supply current) | the three corners |
 
 After calibration, the same run gives:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| vref, vref_mc | 0.792 V to 0.808 V | 0.7977 V to 0.8019 V; 0.7959 V to 0.8040 V | corners; 40 samples |
-| tc, tc_mc | at most 60 ppm/C | 14.88 ppm/C; 37.26 ppm/C | ff_hot; tt sample 15 |
-| line, line_mc | at most 2 mV/V | 0.188 mV/V; 0.181 mV/V | ss_cold; tt sample 24 |
-| trim_magnitude_dnl | -0.5 to 0.5 LSB | -0.00025 to +0.00023 LSB | tt |
-| trim_ratio_dnl | -0.5 to 0.5 LSB | -0.015 to +0.016 LSB | ss_cold |
-| iztc_tc (printed) | at most 60 ppm/C | 36.44 ppm/C (30.12 at tt) | ff_hot |
-| psrr (printed) | at least 40 dB | 53.43 dB (54.00 at tt, 54.39 at ff_hot) | ss_cold |
-| psrr_100khz, psrr_1mhz (printed) | none | 38.81 dB to 39.04 dB; 38.51 dB to 39.05 dB | the three corners |
-| noise (printed) | none | 12.98 uV to 17.69 uV (14.89 at tt) | the three corners |
-| noise_0p1_10hz_uv (own, printed) | at most 20 uV | 17.69 uV | ff_hot |
+| vref, vref_mc | 0.792 V to 0.808 V | 0.7977 V to 0.8019 V; 0.7973 V to 0.8033 V | corners; 40 samples |
+| tc, tc_mc | at most 60 ppm/C | 17.19 ppm/C; 18.37 ppm/C | ff_hot; tt sample 1 |
+| line, line_mc | at most 2 mV/V | 0.217 mV/V; 0.192 mV/V | ss_cold; tt sample 35 |
+| trim_magnitude_dnl | -0.5 to 0.5 LSB | -0.00026 to +0.00023 LSB | tt |
+| trim_ratio_dnl | -0.5 to 0.5 LSB | -0.013 to +0.012 LSB | ss_cold |
+| iztc_tc (printed) | at most 60 ppm/C | 34.21 ppm/C (27.66 at tt) | ff_hot |
+| psrr (printed) | at least 40 dB | 53.29 dB (53.87 at tt, 54.23 at ff_hot) | ss_cold |
+| psrr_100khz, psrr_1mhz (printed) | none | 38.67 dB to 38.79 dB; 38.52 dB to 39.06 dB | the three corners |
+| noise (printed) | none | 13.48 uV to 18.31 uV (15.44 at tt) | the three corners |
+| noise_0p1_10hz_uv (own, printed) | at most 20 uV | 18.31 uV | ff_hot |
 
 | Corner | Ratio code | Magnitude code | Box TC | IZTC box TC |
 |---|---|---|---|---|
-| tt | 4 | 16 | 2.47 ppm/C | 30.12 ppm/C |
-| ss_cold | 4 | 13 | 6.78 ppm/C | 24.68 ppm/C |
-| ff_hot | 4 | 18 | 14.88 ppm/C | 36.44 ppm/C |
+| tt | 4 | 16 | 1.71 ppm/C | 27.66 ppm/C |
+| ss_cold | 4 | 13 | 5.37 ppm/C | 24.86 ppm/C |
+| ff_hot | 4 | 18 | 17.19 ppm/C | 34.21 ppm/C |
 
-Over the 40 samples the box TC has a median of 17.5 ppm/C and a highest of 37.3 ppm/C. The samples use ratio codes 2 to 7, nine of them code 4, and one sample (24) ends at code 7, an end code. So the 3-bit ratio trim covers this draw of the npn13G2 spread with margin to the 60 ppm/C limit, and what is left is mostly the half step of the ratio trim. The line regulation is about 25 times that of the landed two-stage op-amp (0.0068 mV/V), because the single stage has about 60 dB of loop gain at 1 Hz against 107 dB, and it stays a tenth of its limit.
+Over the 40 samples the box TC has a median of 9.14 ppm/C and a highest of 18.37 ppm/C, with ratio codes 2 to 6 (fourteen samples on code 4) and no end code. With the 1 + 8 pair the same samples gave a median of 17.52 ppm/C and a highest of 37.26 ppm/C, with one sample at the end code 7. What is left is mostly half the ratio step, at about 14.5 ppm/C for every 1% of PTAT error on this schematic. ff_hot has the largest box of the corners because its flattest code sits at about 3.6, between codes 3 and 4. The line regulation is about 26 times that of the two-stage op-amp that came before (0.0068 mV/V), because the single stage has about 60 dB of loop gain at 1 Hz, and it stays a ninth of its limit.
 
 IZTC is trimmed for its temperature coefficient only. Its value follows the rppd sheet resistance, which no trim corrects, and it moves with the ratio code that the calibration picks. The same run gives, at 27 C and 3.3 V after calibration (iztc_ua of the trimmed bench):
 
@@ -376,19 +394,19 @@ IZTC is trimmed for its temperature coefficient only. Its value follows the rppd
 | tt | 4.998 uA |
 | ss_cold (rppd wcs) | 4.567 uA |
 | ff_hot (rppd bcs) | 5.536 uA |
-| 40 samples at tt | 4.943 uA to 5.063 uA, mean 5.000 uA, sigma 0.034 uA |
+| 40 samples at tt | 4.950 uA to 5.045 uA, mean 5.002 uA, sigma 0.022 uA |
 
-The supply bench reads the same at the mid codes (4.567, 4.998 and 5.536 uA at 27 C and 3.6 V), and within 0.6% of those from -40 C to 125 C. So a user of IZTC, and the bias bank that copies it, must allow for -8.6% to +10.7% about 5 uA over the corners, and for about 0.7% sigma between chips.
+So a user of IZTC, and the bias bank that copies it, must allow for -8.6% to +10.7% about 5 uA over the corners, and for about 0.5% sigma between chips.
 
 At the drawn mid codes, before calibration, the fixed_code bench in the same run gives:
 
 | Corner | VREF at 27 C | Box TC | IZTC box TC | Line |
 |---|---|---|---|---|
-| tt | 0.8019 V | 2.47 ppm/C | 30.12 ppm/C | 0.154 mV/V |
-| ss_cold | 0.8132 V | 4.77 ppm/C | 24.67 ppm/C | 0.191 mV/V |
-| ff_hot | 0.7906 V | 13.94 ppm/C | 36.44 ppm/C | 0.121 mV/V |
+| tt | 0.8019 V | 1.71 ppm/C | 27.67 ppm/C | 0.179 mV/V |
+| ss_cold | 0.8132 V | 3.63 ppm/C | 24.86 ppm/C | 0.221 mV/V |
+| ff_hot | 0.7906 V | 16.24 ppm/C | 34.22 ppm/C | 0.141 mV/V |
 
-tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC. It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (2.47 against 1.91 ppm/C), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6. Since the gate-drive change none of those seeds ends at an end code (they pick 5, 4, 5 and 3), which is the listed miss avegap:miss:brute_force_end_code, so seed 24, whose routine picks code 7 as the search does, was added as a case of its own. tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, reads 9.06 uV against the bench's 14.89 uV, 1.64 times below and within the factor of 2, because the pair now gives 37% of the noise power. The second adds the mirror units MB, MR and MA and the op-amp's output-stage mirrors (M3, M3C, MP3, MP3C, M4, M4C), each device's drain noise taken from the kit's model for that device alone at its operating point (a mirror unit with its degeneration resistor) and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the op-amp's mirrors referred to the input by the pair's gm), and reads 14.74 uV against the bench's 14.89 uV. tests/test_psrr_transient.py puts a 10 mV, 10 kHz ripple on VDD at tt and reads VREF's ripple after 1 ms of settling: 19.95 uV, or 54.00 dB, against the psrr bench's 54.00 dB. tests/test_startup_current.py holds startup_ua to the current of the sense resistor RS1 plus the pull-up, by Kirchhoff's law at the sense node. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
+tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC (1.7074 against 1.7068 ppm/C at tt). It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (1.71 ppm/C, with the best continuous ratio on code 4 itself), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6 (codes 4, 5, 4 and 2). END_SEEDS_PLACEHOLDER tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, reads 9.72 uV against the bench's 15.44 uV, 1.59 times below and within the factor of 2, because the pair gives 40% of the noise power. The second adds the mirror units MB, MR and MA and the op-amp's output-stage mirrors (M3, M3C, MP3, MP3C, M4, M4C), each device's drain noise taken from the kit's model for that device alone at its operating point (a mirror unit with its degeneration resistor) and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the op-amp's mirrors referred to the input by the pair's gm), and reads 15.31 uV against the bench's 15.44 uV. tests/test_psrr_transient.py puts a 10 mV, 10 kHz ripple on VDD at tt and reads VREF's ripple after 1 ms of settling: 20.25 uV, or 53.87 dB, against the psrr bench's 53.87 dB. tests/test_startup_current.py holds startup_ua to the current of the sense resistor RS1 plus the pull-up, by Kirchhoff's law at the sense node. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
 
 The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
