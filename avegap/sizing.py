@@ -766,15 +766,15 @@ def size(models, units=(Q1_UNITS, Q2_UNITS)):
     with tempfile.TemporaryDirectory(prefix="avegap_sizing_") as folder:
         spice = Ngspice(models, folder)
 
-        # Characterise the pair at three corners, the resistors and the op-amp's devices
-        print(f"measuring {units[0]} + {units[1]} npn13G2 units at hbt_typ, hbt_wcs and hbt_bcs, rppd and rhigh "
-              f"at res_typ, and the op-amp's devices at mos_tt", flush=True)
-        corners = {corner: measure_npn(spice, corner, units) for corner in CORNERS}
+        # Characterise the pair, the resistors and the op-amp's devices
+        print(f"measuring {units[0]} + {units[1]} npn13G2 units at hbt_typ, rppd and rhigh at res_typ, and the "
+              f"op-amp's devices at mos_tt", flush=True)
+        typical = measure_npn(spice, "typ", units)
         fits = measure_resistors(spice)
         gmid = gm_over_id(spice)
 
         def pair_at(current, shifts):
-            npn = dict(at_current(corners["typ"], current), units=units)
+            npn = dict(at_current(typical, current), units=units)
             constant, drift = opamp_offset(gmid, mismatch, npn["dvbe_slope"])
             trim = trim_ranges(npn, [shifts[corner] for corner in CORNERS], drift, area_sigma, *units)
             trim["offset_sigma"] = constant / npn["dvbe"]
