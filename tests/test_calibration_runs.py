@@ -81,10 +81,10 @@ def test_trimmed_agrees_with_fixed_code(tmp_path):
         assert command == pytest.approx(deck, rel=0.05), name
 
 
-def brute_force(tmp_path, seed):
-    """The routine's ratio code and the code with the smallest box after the magnitude trim."""
+def brute_force(tmp_path, seed, path=None):
+    """The routine's ratio code and the box of every code after the magnitude trim."""
     targets = calibrate.Targets.read()
-    with calibrate.Session(tmp_path / f"seed{seed}", header(tmp_path, seed), netlist()) as session:
+    with calibrate.Session(tmp_path / f"seed{seed}", header(tmp_path, seed), path or netlist()) as session:
         result = calibrate.calibrate(session, targets)
         boxes = []
         for ratio in range(calibrate.RATIO_CODES):
@@ -125,11 +125,30 @@ def test_brute_force_covers_an_end_code(brute_force_results):
     assert ends
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss avegap:miss:brute_force_end_code: with the 4 + 32 pair and its 2.257% step seed 24 calibrates to "
+    "code 6, and a search of seeds 25 to 224 found none whose flattest code lies past code 0 or code 7"))
 @pytest.mark.parametrize("seed", END_CODE_SEEDS)
 def test_end_code_seed_reaches_an_end_code(brute_force_results, seed):
     chosen, boxes = brute_force_results[seed]
     print(f"seed {seed}: routine {chosen}, boxes " + " ".join(f"{box:.1f}" for box in boxes))
     assert chosen in (0, calibrate.RATIO_CODES - 1)
+
+
+def test_chip_short_of_ptat_ends_at_code_7(tmp_path):
+    """A chip whose flattest ratio lies past code 7 ends there, as the search over all eight codes does."""
+    # The bottom of R0 drawn 10% long leaves code 7 about 3.4% short of the
+    # nominal PTAT current, one and a half steps before the flattest ratio
+    text = netlist().read_text()
+    pattern = re.compile(r"^(XRB tap7 BOT VSS rppd w=1e-6 l=)(\S+)(e-6 .*)$", re.M)
+    assert pattern.search(text), "the bottom resistor of the ratio ladder is not in the netlist"
+    short = tmp_path / "short.spice"
+    short.write_text(pattern.sub(lambda found: f"{found.group(1)}{float(found.group(2)) * 1.1:.2f}{found.group(3)}", text))
+
+    chosen, boxes = brute_force(tmp_path, None, short)
+    best = min(range(len(boxes)), key=boxes.__getitem__)
+    print(f"routine {chosen}, brute force {best}; boxes " + " ".join(f"{box:.1f}" for box in boxes))
+    assert chosen == best == calibrate.RATIO_CODES - 1
 
 
 def test_nominal_design_calibrates_to_its_own_code(tmp_path):

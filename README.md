@@ -406,7 +406,7 @@ At the drawn mid codes, before calibration, the fixed_code bench in the same run
 | ss_cold | 0.8132 V | 3.63 ppm/C | 24.86 ppm/C | 0.221 mV/V |
 | ff_hot | 0.7906 V | 16.24 ppm/C | 34.22 ppm/C | 0.141 mV/V |
 
-tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC (1.7074 against 1.7068 ppm/C at tt). It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (1.71 ppm/C, with the best continuous ratio on code 4 itself), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6 (codes 4, 5, 4 and 2). END_SEEDS_PLACEHOLDER tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, reads 9.72 uV against the bench's 15.44 uV, 1.59 times below and within the factor of 2, because the pair gives 40% of the noise power. The second adds the mirror units MB, MR and MA and the op-amp's output-stage mirrors (M3, M3C, MP3, MP3C, M4, M4C), each device's drain noise taken from the kit's model for that device alone at its operating point (a mirror unit with its degeneration resistor) and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the op-amp's mirrors referred to the input by the pair's gm), and reads 15.31 uV against the bench's 15.44 uV. tests/test_psrr_transient.py puts a 10 mV, 10 kHz ripple on VDD at tt and reads VREF's ripple after 1 ms of settling: 20.25 uV, or 53.87 dB, against the psrr bench's 53.87 dB. tests/test_startup_current.py holds startup_ua to the current of the sense resistor RS1 plus the pull-up, by Kirchhoff's law at the sense node. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
+tests/test_calibration_runs.py holds trimmed against fixed_code at tt at the same codes (16 and 4), within 5% on VREF, box TC, line regulation and IZTC box TC (1.7074 against 1.7068 ppm/C at tt). It also checks that a reset keeps the mismatch sample, that the nominal design calibrates to code 4 within 5 ppm/C of the best continuous ratio (1.71 ppm/C, with the best continuous ratio on code 4 itself), and that the routine's ratio choice equals a search over all eight codes, each trimmed in magnitude and measured over the whole box, at seeds 1, 2, 3 and 6 (codes 4, 5, 4 and 2). None of them ends at an end code, and neither does seed 24, which picked code 7 before the 4 + 32 pair and picks code 6 now. A search of seeds 25 to 224 found no flattest code past code 0 or code 7, so this is the listed miss avegap:miss:brute_force_end_code. The end-code path is covered by a chip whose bottom of R0 is drawn 10% long, where the routine and the search both pick code 7. Over those 200 seeds the flattest ratio code has a sigma of 2.52% of the PTAT current, against the sizing's npn term of 2.55%. tests/test_noise_estimate.py holds the noise figure against two hand estimates at tt. The first, from the op-amp input pair and the resistors, reads 9.72 uV against the bench's 15.44 uV, 1.59 times below and within the factor of 2, because the pair gives 40% of the noise power. The second adds the mirror units MB, MR and MA and the op-amp's output-stage mirrors (M3, M3C, MP3, MP3C, M4, M4C), each device's drain noise taken from the kit's model for that device alone at its operating point (a mirror unit with its degeneration resistor) and carried to VREF by the circuit's equations (MB into the sensed branch, MR into R2, MA into node a, the op-amp's mirrors referred to the input by the pair's gm), and reads 15.31 uV against the bench's 15.44 uV. tests/test_psrr_transient.py puts a 10 mV, 10 kHz ripple on VDD at tt and reads VREF's ripple after 1 ms of settling: 20.25 uV, or 53.87 dB, against the psrr bench's 53.87 dB. tests/test_startup_current.py holds startup_ua to the current of the sense resistor RS1 plus the pull-up, by Kirchhoff's law at the sense node. tests/test_noise_band.py runs the noise bench on a stand-in whose density at VREF is known (thermal and 1/f noise of a divider), 1.3397 uV against 1.3383 uV by hand, so that the deck's band of 0.1 Hz to 10 Hz is held.
 
 The rows stay on signoff/pending until the layout is drawn, because signoff meets a row only on the extracted netlist. The stability row is the project's own and is printed as a stretch row, since the locked pending list takes no new row for it.
 
