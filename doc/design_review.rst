@@ -23,7 +23,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - The core has low-current states at about 40% (tt) to 56% (ss_cold) of nominal, where an offset or mirror error of the wrong sign holds it. A start-up that lets go below 50% leaves VREF at 0.2 V to 0.4 V in about half of the samples.
      - serious
      - The pull-down stays on until the core passes about 70% of nominal at every corner, and turns fully off at ff_hot and 3.6 V. R1a may be drawn about 3% above R1b.
-     - R1a drawn 3% above R1b, and benches/release.sp, which reads the release point at 71.7% (tt), 70.4% (ss_cold) and 64.3% (ff_hot) of the running current; startup_zero_state_mc and startup_off_mc met on the schematic (part 2). The ss_cold crossing run (part 6) is still pending
+     - R1a drawn 3% above R1b, and benches/release.sp, which reads the release point at 72.1% (tt), 70.8% (ss_cold) and 65.1% (ff_hot) of the running current with the 4 + 32 npn pair, and 62.7% to 72.4% over 40 samples at ss_cold and at ff_hot (``signoff sim``, outside CI); startup_zero_state_mc and startup_off_mc met on the schematic (part 2). The ss_cold crossing run (part 6) is still pending
    * - 3
      - Under a layout fault only nets labelled in the top cell can be reached. An initial condition on an unlabelled gate line is dropped with a warning, the transient starts from the running state, and the fault passes.
      - serious
@@ -191,7 +191,7 @@ Before the single-stage gate drive and the degenerated mirror units went into th
    * - G8
      - The input pair sits only 57 mV above saturation at ff_hot, and the 4 + 32 npn pair of the plan will lower Vbe by about 36 mV more.
      - minor
-     - With the 4 + 32 pair the NMOS diodes and their copies went from 24 um by 48 um to 48 um by 48 um, which lowers their gate voltage by about 0.13 V at the same length, so their flicker noise stays where it was.
+     - With the 4 + 32 pair the NMOS diodes and their copies went from 24 um by 48 um to 48 um by 48 um, which lowers their gate voltage by about 0.13 V. Their length is unchanged, and the drain flicker noise of a long device in strong inversion goes as the inverse square of its length, so the widening leaves it about where it was.
      - Operating points on the nominal models, outside CI: the pair's source-drain voltage less its saturation voltage is 138 mV at ff_hot and 84 mV at sf with bcs, 125 C and 3.6 V, the least of eight corners and crossings (tt, ss_cold, ff_hot, sf with bcs or wcs, fs with bcs, ss with bcs, ff with wcs). With the 24 um diodes and the 4 + 32 pair these read 10 mV and -46 mV. The signoff run gives noise 18.31 uV at ff_hot (19.03 uV with the 24 um diodes) and a phase margin of 62.09 deg at ss_cold (66.19 deg)
    * - G9
      - The mirror poles of the op-amp put the loop phase at -160 to -173 deg at 100 kHz, with a gain margin of 14 to 16 dB.

@@ -346,4 +346,4 @@ The chosen circuit meets both goals at every corner with margin, 17.7 uV against
 After the 4 + 32 npn pair
 -------------------------
 
-The 4 + 32 npn pair runs each Q1 unit at a quarter of the old current density, so the op-amp's common mode, Vbe of Q1, fell by about 35 mV and the input pair's source with it. With the 24 um by 48 um NMOS diodes the pair's source-drain voltage then lay only 10 mV above its saturation voltage at ff_hot and 46 mV below it at sf with bcs passives, 125 C and 3.6 V, where the pair's output conductance rose tenfold. The diodes and their copies are therefore 48 um by 48 um (twelve fingers of 4 um) in schematics/bandgap_ref.sch, which lowers their gate voltage by about 0.13 V at the same length, so their flicker noise stays where it was. On the nominal models the pair now sits 138 mV above saturation at ff_hot and 84 mV at the sf crossing, the least of eight corners and crossings. ``signoff run signoff/bandgap_ref.toml`` gives 18.31 uV of noise at ff_hot (19.03 uV with the 24 um diodes and the 4 + 32 pair), 53.29 dB of PSRR at 10 kHz at ss_cold and a phase margin of 62.09 deg at ss_cold. The diodes add 4,600 um2 of gate area, and the area estimate grows to 80,500 um2 with the 36 npn units.
+The 4 + 32 npn pair runs each Q1 unit at a quarter of the old current density, so the op-amp's common mode, Vbe of Q1, fell by about 35 mV and the input pair's source with it. With the 24 um by 48 um NMOS diodes the pair's source-drain voltage then lay only 10 mV above its saturation voltage at ff_hot and 46 mV below it at sf with bcs passives, 125 C and 3.6 V, where the pair's output conductance rose tenfold. The diodes and their copies are therefore 48 um by 48 um (twelve fingers of 4 um) in schematics/bandgap_ref.sch, which lowers their gate voltage by about 0.13 V. Their length is unchanged, and the drain flicker noise of a long device in strong inversion goes as the inverse square of its length, so the widening leaves it about where it was. On the nominal models the pair now sits 138 mV above saturation at ff_hot and 84 mV at the sf crossing, the least of eight corners and crossings. ``signoff run signoff/bandgap_ref.toml`` gives 18.31 uV of noise at ff_hot (19.03 uV with the 24 um diodes and the 4 + 32 pair), 53.29 dB of PSRR at 10 kHz at ss_cold and a phase margin of 62.09 deg at ss_cold. The diodes add 4,600 um2 of gate area, and the area estimate grows to 80,500 um2 with the 36 npn units.
