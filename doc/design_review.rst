@@ -58,7 +58,7 @@ The build order is: (1) the npn13G2 array and the p+ ring, (2) the sizing code a
      - A ratio trim range of 12% covers only about 2.3 sigma of the npn spread, so about half of all 40-sample draws hold a sample past an end code.
      - minor
      - The range is 16%, about 3 sigma of all linear errors, with a step of about 4.6%, and the box is then about 31 ppm/C.
-     - avegap.sizing sets a range of +-15.1% (three sigma of the npn and op-amp errors plus the npn corner shift) with a step of 4.314%, and places the nominal design on code 4 (part 3). tc_mc is met on the schematic: the 40 samples calibrate to a median box of 14.2 ppm/C and a highest of 33.6 ppm/C, and one sample ends at an end code
+     - avegap.sizing sets the ratio step from 3 sigma of the npn spread and the op-amp offset drift plus the shifts of the flattest code over the corners, 2.257% with the 4 + 32 npn pair (T1 below), and places the nominal design on code 4 (part 3). tc_mc is met on the schematic: the 40 samples calibrate to a median box of 9.14 ppm/C and a highest of 18.37 ppm/C, with ratio codes 2 to 6 and no end code. With the 1 + 8 pair and a step of 4.314% they gave 17.52 and 37.26 ppm/C, with one sample at code 7
    * - 10
      - The clamped settling times and kick_gate_v are correctly near zero, and signoff refuses a figure that seems to lack its unit's prefix.
      - minor

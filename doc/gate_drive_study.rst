@@ -3,7 +3,7 @@ Gate drive and mirror noise of the reference
 
 The landed reference drove its mirror gate line (pgate) from a two-stage Miller op-amp whose second stage, an NMOS common-source stage, was referred to VSS. Above the loop's bandwidth the Miller capacitor tied pgate to that stage, so ripple on VDD landed on the source-gate voltage of every mirror device, and only the loop gain (about 29 dB at 10 kHz) rejected it. Its 8 um by 8 um mirror devices also carried most of the output noise: MB gave 51% of the noise power, MR 22% and MA 6%, the op-amp's input pair 15.5%.
 
-The chosen circuit drives pgate from a single-stage current-mirror op-amp. The PMOS input pair (280 um by 10 um a device, bulk on its own tail) feeds two NMOS diodes (24 um by 48 um). M4C copies M2's current out of pgate, and M3C with the PMOS mirror MP3 and MP3C (8 um by 64 um) copies M1's current into it. pgate is then the op-amp's only high-impedance node. A 48 um by 48 um sg13_hv_pmos in inversion (MCG) and the mirror units' own gate capacitance tie it to VDD, so it sets the loop's dominant pole and holds the source-gate voltage of the mirrors constant above the loop's bandwidth. Every device on pgate is one unit, a 16 um by 16 um sg13_hv_pmos under a 300 kOhm rppd degeneration resistor (0.5 um by 581 um, about 0.75 V at 2.5 uA). The resistor, not the transistor, then sets most of the unit's current and of its noise. The op-amp's tail is two units (5 uA) without a cascode. The cascode bias comes from MPC, a unit under 450 kOhm, so that pcas follows the units' own drop and each unit stays 0.20 V to 0.25 V above its saturation voltage at every corner and crossing.
+The chosen circuit drives pgate from a single-stage current-mirror op-amp. The PMOS input pair (280 um by 10 um a device, bulk on its own tail) feeds two NMOS diodes (24 um by 48 um, widened to 48 um by 48 um with the 4 + 32 npn pair, as the last section describes). M4C copies M2's current out of pgate, and M3C with the PMOS mirror MP3 and MP3C (8 um by 64 um) copies M1's current into it. pgate is then the op-amp's only high-impedance node. A 48 um by 48 um sg13_hv_pmos in inversion (MCG) and the mirror units' own gate capacitance tie it to VDD, so it sets the loop's dominant pole and holds the source-gate voltage of the mirrors constant above the loop's bandwidth. Every device on pgate is one unit, a 16 um by 16 um sg13_hv_pmos under a 300 kOhm rppd degeneration resistor (0.5 um by 581 um, about 0.75 V at 2.5 uA). The resistor, not the transistor, then sets most of the unit's current and of its noise. The op-amp's tail is two units (5 uA) without a cascode. The cascode bias comes from MPC, a unit under 450 kOhm, so that pcas follows the units' own drop and each unit stays 0.20 V to 0.25 V above its saturation voltage at every corner and crossing.
 
 Options
 -------
