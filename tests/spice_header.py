@@ -34,8 +34,8 @@ def netlist():
     return NETLIST
 
 
-def npn_group(text, node):
-    """Instance names of the npn13G2 units whose collector and base are both on node.
+def npn_group(text, node, emitter="VSS"):
+    """Instance names of the npn13G2 units whose collector and base are both on node, emitter on emitter.
 
     Q1 and Q2 are found from their nets, never from instance names or unit
     counts, so a unit renamed or added is still counted in its group.
@@ -44,8 +44,8 @@ def npn_group(text, node):
     for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if len(words) > 5 and words[5] == "npn13G2" and words[0][0] in "Xx":
-            if words[1] == words[2] == node:
+            if words[1] == words[2] == node and words[3] == emitter:
                 units.append(words[0])
     if not units:
-        raise ValueError(f"no npn13G2 unit has its collector and base on {node}")
+        raise ValueError(f"no npn13G2 unit has its collector and base on {node} and its emitter on {emitter}")
     return units

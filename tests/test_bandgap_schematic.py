@@ -91,12 +91,14 @@ def test_netlist_ports_devices_and_labels(tmp_path):
 
 
 def test_npn_groups_come_from_nets():
-    # A unit named XQ1 on the Q2 nets counts in Q2, and a line continued with +
-    # is joined first
+    # A unit named XQ1 on the Q2 nets counts in Q2, a line continued with + is
+    # joined first, and a unit whose emitter is off VSS is in neither group
     text = "\n".join(["XQ1 qb qb VSS VSS npn13G2 Nx=1", "XQ2_1 a a VSS VSS npn13G2 Nx=1",
-                      "XQ2_2 a", "+ a VSS VSS npn13G2 Nx=1", "XR1 a VSS rppd w=1e-6 l=1e-6"])
+                      "XQ2_2 a", "+ a VSS VSS npn13G2 Nx=1", "XQ2_3 a a tap VSS npn13G2 Nx=1",
+                      "XR1 a VSS rppd w=1e-6 l=1e-6"])
     groups = {node: npn_group(text, node) for node in ("a", "qb")}
     print(groups)
     assert groups == {"a": ["XQ2_1", "XQ2_2"], "qb": ["XQ1"]}
+    assert npn_group(text, "a", emitter="tap") == ["XQ2_3"]
     with pytest.raises(ValueError, match="on tap"):
         npn_group(text, "tap")
