@@ -15,46 +15,46 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (sizing, trim ladder views, the reference's schematic, fifteen primitive layouts and all netlists)
+   * - ``make all`` (sizing, trim ladder views, the reference's schematic, sixteen primitive layouts and all netlists)
      - none set
-     - 14 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
-   * - Unit tests (409 tests and 1 listed miss, among them the calibration sessions with five brute-force seeds, the 80 mismatch runs of the MOS benches, the fault patches applied to copies, the noise estimates and the 2 ms ripple transient)
+     - 35 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
+   * - Unit tests (456 tests and 2 listed misses, among them the calibration sessions with five brute-force seeds and a chip short of PTAT current, the corner shift at three corners, the 80 mismatch runs of the MOS benches, the fault patches applied to copies, a whole sizing run, the noise estimates and the 2 ms ripple transient)
      - none set
-     - 162 s
+     - 268 s
      - same run
-   * - Own layout checks (``make checks``, fifteen layouts)
+   * - Own layout checks (``make checks``, sixteen layouts)
      - none set
      - 1 s
      - same run
    * - npn_array bench, 3 corners, 3 cells
      - under 2 s each
      - 0.9 s for all runs
-     - ``signoff run signoff/primitives.toml``, spec check
-   * - DRC, three array cells and twelve MOS cells
+     - ``signoff run signoff/primitives.toml``, spec check, before the 6x6 array
+   * - DRC, four array cells and twelve MOS cells
      - under 3 minutes for bandgap_ref
      - 6 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the MOS mirrors and pairs were added
-   * - LVS and extraction, fifteen cells, the twelve MOS cells with ``parasitics = "rc"``
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
+   * - LVS and extraction, sixteen cells, the twelve MOS cells with ``parasitics = "rc"``
      - under 3 minutes for bandgap_ref
-     - 1 s and 2 s
+     - 2 s and 2 s
      - same run, lvs and pex checks
    * - mos_mirror and mos_pair, 3 corners and 40 samples, six cells in each deck
      - under 2 s each
-     - 12 s for the spec check in all, with the npn_array bench
+     - 15 s for the spec check in all, with the npn_array bench
      - same run, spec check
-   * - Faults (spacing_cut, guard_ring_open, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open)
+   * - Faults (spacing_cut, guard_ring_open, q1_unit_wired_as_q2, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open)
      - under 10 minutes in all
-     - 12 s
+     - 15 s
      - same run, faults check
    * - ``signoff run signoff/primitives.toml``
      - none set
      - 29 s (1 minute 53 s of CPU time)
      - the command on its own, after the MOS mirrors and pairs were added
-   * - ``python3 -m avegap.sizing`` (17 ngspice runs)
+   * - ``python3 -m avegap.sizing`` (35 ngspice runs, 36 npn units in each core copy)
      - none set
-     - 3.7 s
-     - the command on its own
+     - 27 s
+     - the command on its own, after the 4 + 32 npn pair
    * - xschem netlist of bandgap_ref
      - none set
      - under 1 s
@@ -105,15 +105,15 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``python3 -m pytest tests/test_calibration_runs.py``
    * - ``signoff run signoff/bandgap_ref.toml``, schematic only
      - none set
-     - 3 minutes 0 s (spec check 150 s, faults 29 s)
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
+     - spec check 210 s, faults 47 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 392 s, of which 210 s for ``make signoff`` on both configurations
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
+     - 596 s, of which 288 s for ``make signoff`` on both configurations (392 s before the 4 + 32 npn pair)
+     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
-     - 848 s: unit tests 201 s, ``make signoff`` 625 s, of which the primitives' spec check took 43 s and the bandgap_ref spec check 531 s
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the gate-drive change
+     - 1415 s: unit tests 371 s, ``make signoff`` 1003 s, of which the primitives' spec check took 57 s and the bandgap_ref spec check 867 s (848 s in all before the 4 + 32 npn pair, which makes every simulation of the reference carry 36 npn units in place of nine)
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
