@@ -118,32 +118,30 @@ def nearest(candidates, distance, preferred):
     return min(candidates, key=lambda code: (distance(code), abs(code - preferred), code))
 
 
-def pick_ratio(readings, targets, tilts=None):
-    """The ratio code whose V(85)/V(27) - 1, moved by its tilt, lies closest to the sizing's target."""
+def ratio_drifts(readings):
+    """V(85)/V(27) - 1 of every ratio code, from checked readings."""
     missing = [code for code in range(RATIO_CODES) if code not in readings]
     if missing:
         raise ReadingError(f"no reading for ratio code {missing[0]}")
-    drifts = {}
+    drifts = []
     for code in range(RATIO_CODES):
         v27, v85 = (check_reading(f"ratio {code} at {temperature:g} C", value)
                     for temperature, value in zip((LOW, HIGH), readings[code]))
         if v27 <= 0:
             raise ReadingError(f"reading ratio {code} at 27 C is {v27!r}, not a positive voltage")
-        drifts[code] = v85 / v27 - 1 + (tilts[code] if tilts else 0.0)
+        drifts.append(v85 / v27 - 1)
+    return drifts
+
+
+def pick_ratio(readings, targets, tilts=None):
+    """The ratio code whose V(85)/V(27) - 1, moved by its tilt, lies closest to the sizing's target."""
+    drifts = [drift + (tilts[code] if tilts else 0.0) for code, drift in enumerate(ratio_drifts(readings))]
     return nearest(range(RATIO_CODES), lambda code: abs(drifts[code] - targets.ratio_target), targets.nominal_ratio)
 
 
 def flattest_ratio_code(readings, target):
     """The ratio code, as a real number, whose V(85)/V(27) - 1 meets the target between two read codes."""
-    drifts = []
-    for code in range(RATIO_CODES):
-        if code not in readings:
-            raise ReadingError(f"no reading for ratio code {code}")
-        v27, v85 = (check_reading(f"ratio {code} at {temperature:g} C", value)
-                    for temperature, value in zip((LOW, HIGH), readings[code]))
-        if v27 <= 0:
-            raise ReadingError(f"reading ratio {code} at 27 C is {v27!r}, not a positive voltage")
-        drifts.append(v85 / v27 - 1 - target)
+    drifts = [drift - target for drift in ratio_drifts(readings)]
     for code, (low, high) in enumerate(zip(drifts, drifts[1:])):
         if low == 0:
             return float(code)
