@@ -318,3 +318,110 @@ def mos(cell, tech, kind, w, l, fingers, origin=(0.0, 0.0), gate_ends=("bottom",
         if well:
             route.shape(cell, tech, "NWell.drawing", activ.enlarged(tech.rule("NW_c1"), tech.rule("NW_c1")))
     return Mos(kind, w, l, fingers, activ, gates, strips, heads)
+
+
+# Unsalicided poly resistors
+
+RESISTOR_MODELS = ("rppd", "rhigh")
+RESISTOR_RULES = {
+    # least width, least salicide-block length, implant and EXTBlock enclosure of the poly
+    "rppd": ("Rppd_a", "Rppd_e", "Rppd_b", "Rppd_d"),
+    "rhigh": ("Rhi_a", "Rhi_f", "Rhi_c", "Rhi_e"),
+}
+BLOCK_TO_CONTACT = {"rppd": "Rppd_c", "rhigh": "Rhi_d"}
+
+
+@dataclasses.dataclass
+class Resistor:
+    """One straight rppd or rhigh segment as drawn, in um.
+
+    body is the salicide-blocked poly between the heads; heads maps "bottom"
+    and "top" to the Metal1 pad over each head's contacts.
+    """
+
+    model: str
+    w: float
+    l: float
+    body: db.DBox
+    poly: db.DBox
+    heads: dict
+
+
+def check_resistor(tech, model, w, l):
+    """Refuse a segment that the kit's rules or the project's grid do not allow, naming the parameter."""
+    require_kit(tech)
+    if model not in RESISTOR_MODELS:
+        raise ValueError(f"model must be rppd or rhigh, not {model!r}")
+    least_width, least_length, _, _ = RESISTOR_RULES[model]
+    check_length("w", w, tech.rule(least_width))
+    if isinstance(l, bool) or not isinstance(l, (int, float)):
+        raise ValueError(f"l must be a length in um, not {l!r}")
+    if l < tech.rule(least_length) - 1e-9:
+        raise ValueError(f"l must be at least {tech.rule(least_length):g} um, not {l:g}")
+    if not on_grid(l, tech.grid):
+        raise ValueError(f"l must lie on the {tech.grid * 1000:.0f} nm manufacturing grid, not {l:g}")
+
+
+def resistor_head(tech, model):
+    """Length of poly that each head adds beyond the body: block-to-contact space, contact and its poly cover."""
+    return round(tech.rule(BLOCK_TO_CONTACT[model]) + tech.rule("Cnt_a") + tech.rule("Cnt_d"), 6)
+
+
+def resistor_outline(tech, model, w, l):
+    """Outline of a segment's implant and EXTBlock around a body whose lower left corner is at the origin."""
+    _, _, implant, block = RESISTOR_RULES[model]
+    margin = max(tech.rule(implant), tech.rule(block))
+    head = resistor_head(tech, model)
+    side = max(margin, tech.rule("Sal_c"))
+    return db.DBox(-side, -head - margin, w + side, l + head + margin)
+
+
+def resistor(cell, tech, model, w, l, origin=(0.0, 0.0)):
+    """A straight rppd or rhigh of width w and body length l, lower left corner of the body at origin.
+
+    Each end gets a salicided head with one row of contacts under a Metal1
+    pad. The body carries the PolyRes marker and the salicide block, and the
+    whole poly the p+ implant (and for rhigh the same n+ implant) and the
+    EXTBlock that the kit's LVS and DRC read.
+    """
+    check_resistor(tech, model, w, l)
+    x0, y0 = origin
+    head = resistor_head(tech, model)
+    _, _, implant, block = RESISTOR_RULES[model]
+    to_block = tech.rule(BLOCK_TO_CONTACT[model])
+    contact = tech.rule("Cnt_a")
+    cover = tech.rule("Cnt_d")
+    spacing = tech.rule("Cnt_b")
+
+    # Body and heads
+    body = db.DBox(x0, y0, x0 + w, y0 + l)
+    poly = db.DBox(x0, y0 - head, x0 + w, y0 + l + head)
+    route.shape(cell, tech, "GatPoly.drawing", poly)
+    route.shape(cell, tech, "PolyRes.drawing", body)
+    salicide = db.DBox(x0 - tech.rule("Sal_c"), y0, x0 + w + tech.rule("Sal_c"), y0 + l)
+    route.shape(cell, tech, "SalBlock.drawing", salicide)
+
+    # Implants and EXTBlock around the whole poly
+    margin = tech.rule(implant)
+    route.shape(cell, tech, "pSD.drawing", poly.enlarged(margin, margin))
+    if model == "rhigh":
+        route.shape(cell, tech, "nSD.drawing", poly.enlarged(margin, margin))
+    margin = tech.rule(block)
+    route.shape(cell, tech, "EXTBlock.drawing", poly.enlarged(margin, margin))
+    route.shape(cell, tech, "EXTBlock.drawing", salicide)
+
+    # One row of contacts in each head, under a Metal1 pad
+    count = int((w - 2 * cover - contact) / (contact + spacing) + 1e-6) + 1
+    first = x0 + tech.snap((w - (count - 1) * (contact + spacing) - contact) / 2, up=False)
+    edge = tech.rule("M1_c1")
+    heads = {}
+    for end, bottom in (("bottom", y0 - to_block - contact), ("top", y0 + l + to_block)):
+        for index in range(count):
+            left = first + index * (contact + spacing)
+            route.shape(cell, tech, "Cont.drawing", db.DBox(left, bottom, left + contact, bottom + contact))
+        span = db.DBox(first, bottom, first + (count - 1) * (contact + spacing) + contact, bottom + contact)
+        pad = db.DBox(min(span.left - edge, x0 + 0.02), bottom - cover, max(span.right + edge, x0 + w - 0.02),
+                      bottom + contact + cover)
+        route.shape(cell, tech, "Metal1.drawing", pad)
+        heads[end] = pad
+    return Resistor(model, float(w), float(l), body, poly, heads)

@@ -30,5 +30,6 @@ class Primitive:
 def registry():
     from avegap.primitives.mos_array import MosMirror, MosPair
     from avegap.primitives.npn_array import NpnArray
+    from avegap.primitives.resistor_array import ResistorArray
 
-    return {kind.kind: kind for kind in (NpnArray, MosMirror, MosPair)}
+    return {kind.kind: kind for kind in (NpnArray, MosMirror, MosPair, ResistorArray)}
