@@ -9,6 +9,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NPN_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(wildcard tests/cases/npn_array_*.toml))
 MOS_CASES := $(shell grep -l '^primitive = "mos_' tests/cases/*.toml)
 MOS_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(MOS_CASES))
+RES_CASES := $(shell grep -l '^primitive = "resistor_array"' tests/cases/*.toml)
+RES_NETLISTS := $(patsubst tests/cases/%.toml,build/netlists/%.spice,$(RES_CASES))
 SCHEMATICS := build/netlists/bandgap_ref.spice
 SOURCES := $(shell find avegap -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/bandgap_ref.toml
@@ -16,6 +18,7 @@ XSCHEMRC := schematics/xschemrc
 TRIM_VIEWS := $(foreach cell,trim_magnitude trim_ratio,$(foreach kind,sch sym,build/schematics/$(cell).$(kind)))
 NPN_GDS := $(filter build/gds/npn_array_%,$(GDS))
 MOS_GDS := $(MOS_CASES:tests/cases/%.toml=build/gds/%.gds)
+RES_GDS := $(RES_CASES:tests/cases/%.toml=build/gds/%.gds)
 SHOW_PENDING ?= yes
 
 .PHONY: all gds netlists sizing trim test unit checks signoff clean
@@ -24,7 +27,7 @@ all: sizing trim gds netlists
 
 gds: $(GDS)
 
-netlists: $(NPN_NETLISTS) $(MOS_NETLISTS) $(SCHEMATICS)
+netlists: $(NPN_NETLISTS) $(MOS_NETLISTS) $(RES_NETLISTS) $(SCHEMATICS)
 
 sizing: build/sizing/bandgap_ref_sizing.toml
 
@@ -69,6 +72,11 @@ build/netlists/npn_array_%.spice: tests/cases/npn_array_%.toml schematics/npn_ar
 $(MOS_NETLISTS): build/netlists/%.spice: tests/cases/%.toml schematics/mos_array.py $(SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) schematics/mos_array.py $< > $@
+
+# Resistor array netlists, typed out from the same case files
+$(RES_NETLISTS): build/netlists/%.spice: tests/cases/%.toml schematics/resistor_array.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) schematics/resistor_array.py $< > $@
 
 # Build, unit tests, own checks and sign-off, each timed
 test:
