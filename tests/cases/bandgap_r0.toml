@@ -2,8 +2,8 @@ cell = "bandgap_r0"
 primitive = "resistor_array"
 
 # R0 of the reference with its seven ratio taps. Each tap segment of the
-# schematic is two mirrored halves, and the 192.23 um below tap 7 is four
-# segments of 48.06 um.
+# schematic is two mirrored halves, and the 192.23 um below tap 7 is eight
+# segments of 24.03 um.
 [parameters]
 width = 1.0
 layout = "nested"
@@ -15,5 +15,5 @@ strings = [
     {name = "RS4", units = 2, length = 2.13, ends = ["tap4", "tap5"]},
     {name = "RS5", units = 2, length = 2.035, ends = ["tap5", "tap6"]},
     {name = "RS6", units = 2, length = 1.94, ends = ["tap6", "tap7"]},
-    {name = "RB", units = 4, length = 48.06, ends = ["tap7", "BOT"]},
+    {name = "RB", units = 8, length = 24.03, ends = ["tap7", "BOT"]},
 ]

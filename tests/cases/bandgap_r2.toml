@@ -2,7 +2,7 @@ cell = "bandgap_r2"
 primitive = "resistor_array"
 
 # R2 of the reference: 31 magnitude tap segments of 6.16 um in order in the
-# middle, 1060.07 um below tap 0 as twenty segments of 53.00 um around them,
+# middle, 1060.07 um below tap 0 as forty segments of 26.50 um around them,
 # and the 14.79 um rhigh part as two halves at the ends of the row.
 [parameters]
 width = 1.0
@@ -39,7 +39,7 @@ strings = [
     {name = "RS3", units = 1, length = 6.16, ends = ["tap3", "tap2"]},
     {name = "RS2", units = 1, length = 6.16, ends = ["tap2", "tap1"]},
     {name = "RS1", units = 1, length = 6.16, ends = ["tap1", "tap0"]},
-    {name = "RB", units = 20, length = 53.0, ends = ["tap0", "mid"]},
+    {name = "RB", units = 40, length = 26.5, ends = ["tap0", "mid"]},
     {name = "RH", units = 2, length = 7.395, ends = ["mid", "BOT"], model = "rhigh"},
 ]
 groups = [["RS31", "RS30", "RS29", "RS28", "RS27", "RS26", "RS25", "RS24", "RS23", "RS22", "RS21", "RS20", "RS19", "RS18", "RS17", "RS16", "RS15", "RS14", "RS13", "RS12", "RS11", "RS10", "RS9", "RS8", "RS7", "RS6", "RS5", "RS4", "RS3", "RS2", "RS1"], ["RB"], ["RH"]]
