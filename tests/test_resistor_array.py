@@ -245,3 +245,13 @@ def test_reference_sets_hold_the_schematic_values():
 
 def test_length_off_by_more_than_the_tolerance_is_told():
     assert close(1000.5, 1000.0) and not close(1000.51, 1000.0) and not close(999.49, 1000.0)
+
+
+def test_rhigh_alone_is_drawn_in_series(tech):
+    array = ResistorArray("rhigh_only", strings=[one("A", 4, model="rhigh"), one("B", 4, model="rhigh")])
+    array.draw(db.Layout(), tech)
+    for string in array.strings:
+        indices = sorted(unit.index for unit in array.order if unit.string is string)
+        print(string.name, indices)
+        assert indices == [1, 2, 3, 4]
+    assert {unit.model for unit in array.order} == {"rhigh"}

@@ -181,10 +181,8 @@ class ResistorArray(Primitive):
                 if string.units % 2:
                     raise ValueError(f"the rhigh string {string.name} needs an even number of units to sit "
                                      "at both ends of the row")
-        if not main:
-            return self.block(self.groups)
-        row = self.block(main)
-        for group in side:
+        row = self.block(main) if main else self.block(side)
+        for group in side if main else []:
             left = []
             for string in group:
                 left += [Unit(string, string.model, string.length) for _ in range(string.units // 2)]
