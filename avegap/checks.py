@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -10,7 +11,8 @@ import klayout.db as db
 from avegap import route, tech as kit
 
 # Ring kind and net for each kind of matched device
-RING_OF = {"npn": ("p", "VSS"), "nmos": ("p", "VSS"), "pmos": ("n", "VDD")}
+RING_OF = {"npn": ("p", "VSS"), "nmos": ("p", "VSS"), "pmos": ("n", "VDD"), "rppd": ("p", "VSS"),
+           "rhigh": ("p", "VSS")}
 RING_NAMES = {"p": "p+", "n": "n-well"}
 
 TERMINALS = ("C", "B", "E")
@@ -384,6 +386,307 @@ def check_mos_array(path, schematic, tech):
     return figures, [f"{path}: {text}" for text in problems]
 
 
+# Resistor arrays
+
+RESISTOR_LINE = re.compile(r"X(\S+) (\S+) (\S+) (\S+) (rppd|rhigh) w=(\S+) l=(\S+)")
+RESISTOR_NET = RING_OF["rppd"][1]
+
+
+def schematic_resistors(path):
+    """Segments of each string, plus end first, and the dummies of a typed-out resistor array netlist."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the schematic: {error.strerror}") from None
+    units, dummies = {}, []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*") or text.lower().startswith((".subckt ", ".ends")):
+            continue
+        match = RESISTOR_LINE.fullmatch(text)
+        if not match:
+            raise CheckError(f"{path}: cannot read the line {text!r}")
+        name, plus, minus, bulk, model = match.group(1, 2, 3, 4, 5)
+        size = (spice_number(match.group(6), path) * 1e6, spice_number(match.group(7), path) * 1e6)
+        if re.fullmatch(r"RD\d+", name) and plus == minus == bulk == RESISTOR_NET:
+            dummies.append((model, *size))
+            continue
+        numbered = re.fullmatch(r"R(\S+)_([1-9]\d*)", name)
+        if not numbered:
+            raise CheckError(f"{path}: cannot read the line {text!r}")
+        entry = {"name": "X" + name, "plus": plus, "minus": minus, "model": model, "size": size}
+        units.setdefault(numbered.group(1), {})[int(numbered.group(2))] = entry
+    if not units:
+        raise CheckError(f"{path}: no rppd or rhigh string")
+
+    # Segments numbered from 1 and joined end to end
+    strings = {}
+    for name, numbered in units.items():
+        if sorted(numbered) != list(range(1, len(numbered) + 1)):
+            raise CheckError(f"{path}: the segments of string {name} are not numbered 1 to {len(numbered)}")
+        segments = [numbered[index] for index in range(1, len(numbered) + 1)]
+        for before, after in zip(segments, segments[1:]):
+            if before["minus"] != after["plus"]:
+                raise CheckError(f"{path}: {after['name']} does not start on {before['minus']}, where "
+                                 f"{before['name']} ends")
+        if segments[0]["plus"] == segments[-1]["minus"]:
+            raise CheckError(f"{path}: string {name} starts and ends on {segments[0]['plus']}")
+        strings[name] = segments
+    return strings, dummies
+
+
+def case_groups(path, names):
+    """Strings that share one centroid, from the cell's case file; one group a string unless it lists groups."""
+    path = Path(path)
+    try:
+        case = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise CheckError(f"{path}: cannot read the case: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: not a readable case: {error}") from None
+    parameters = case.get("parameters", {})
+    groups = parameters.get("groups")
+    if groups is None:
+        groups = [[entry.get("name") if isinstance(entry, dict) else entry] for entry in parameters.get("strings", [])]
+    if not isinstance(groups, list) or not all(isinstance(group, list) and group for group in groups):
+        raise CheckError(f"{path}: groups must be a list of lists of string names")
+    listed = [name for group in groups for name in group]
+    if sorted(map(str, listed)) != sorted(names):
+        raise CheckError(f"{path}: the groups name {', '.join(map(str, listed)) or 'no string'}, "
+                         f"the schematic {', '.join(names)}")
+    return groups
+
+
+def group_name(group):
+    return " + ".join(group) if len(group) <= 3 else f"{group[0]} + ... + {group[-1]}"
+
+
+def resistor_segments(flat, layout):
+    """Every PolyRes body as a segment with its model, width, length and the contacts of its two heads."""
+    poly = flat("GatPoly.drawing")
+    plus_implant, minus_implant = flat("pSD.drawing"), flat("nSD.drawing")
+    contacts = flat("Cont.drawing")
+    segments, problems = [], []
+    for body in flat("PolyRes.drawing").each():
+        box = body.bbox()
+        centre = db.DPoint((box.left + box.right) / 2 * layout.dbu, (box.bottom + box.top) / 2 * layout.dbu)
+        where = f"the segment at {centre.x:.2f}, {centre.y:.2f} um"
+        area = db.Region(body)
+
+        # Model from the implants over the body
+        if not body.is_box():
+            problems.append(f"{where} has a body that is not a rectangle")
+            continue
+        if area.inside(plus_implant).is_empty():
+            problems.append(f"{where} does not lie in pSD")
+            continue
+        if not area.inside(minus_implant).is_empty():
+            model = "rhigh"
+        elif area.interacting(minus_implant).is_empty():
+            model = "rppd"
+        else:
+            problems.append(f"{where} lies partly in nSD")
+            continue
+
+        # Heads: the poly beyond both ends of the body
+        heads = list((poly.interacting(area) - area).each())
+        below = [head for head in heads if head.bbox().top <= box.bottom]
+        above = [head for head in heads if head.bbox().bottom >= box.top]
+        left = [head for head in heads if head.bbox().right <= box.left]
+        right = [head for head in heads if head.bbox().left >= box.right]
+        if len(heads) == 2 and len(below) == 1 and len(above) == 1:
+            ends, width, length = {"bottom": below[0], "top": above[0]}, box.width(), box.height()
+        elif len(heads) == 2 and len(left) == 1 and len(right) == 1:
+            ends, width, length = {"left": left[0], "right": right[0]}, box.height(), box.width()
+        else:
+            problems.append(f"{where} has {len(heads)} pieces of poly beside its body, not a head at each end")
+            continue
+
+        # Contacts in each head
+        touched = {}
+        for side, head in ends.items():
+            touched[side] = contacts.interacting(db.Region(head))
+            if touched[side].is_empty():
+                problems.append(f"{where} has no contact in its {side} head")
+        segments.append({"box": box, "where": where, "model": model, "heads": touched,
+                         "size": (width * layout.dbu, length * layout.dbu)})
+    return segments, problems
+
+
+def contact_key(polygon):
+    box = polygon.bbox()
+    return box.left, box.bottom, box.right, box.top
+
+
+def head_nets(flat, segments):
+    """Nets of every segment head, grown from its contacts through Metal1 and above, with their labels."""
+    nets, owner, problems = [], {}, []
+    metal = flat("Metal1.drawing")
+    for index, segment in enumerate(segments):
+        segment["nets"] = {}
+        for side, contacts in segment["heads"].items():
+            if contacts.is_empty():
+                continue
+            found = {owner[contact_key(polygon)] for polygon in contacts.each() if contact_key(polygon) in owner}
+            if not found:
+                seed = metal.interacting(contacts)
+                if seed.is_empty():
+                    problems.append(f"{segment['where']} has no Metal1 on its {side} head")
+                    continue
+                wiring = grow_net(flat, {"Metal1": seed})
+                for polygon in wiring["Cont"].each():
+                    owner[contact_key(polygon)] = len(nets)
+                nets.append({"labels": net_labels(flat, wiring), "heads": []})
+                found = {len(nets) - 1}
+            if len(found) > 1:
+                problems.append(f"{segment['where']} joins {len(found)} nets in its {side} head")
+            net = min(found)
+            segment["nets"][side] = net
+            nets[net]["heads"].append((index, side))
+    return nets, problems
+
+
+def trace_string(segments, nets, plus, minus):
+    """Every way from a plus-end net through unlabelled joints of two heads to the minus-end net.
+
+    Returns the heads on the plus-end net, the ways that arrive (each a list of segment indices from the
+    plus end) and why each other way stopped.
+    """
+    arrived, stopped = [], []
+    starts = [head for net in nets if plus in net["labels"] for head in net["heads"]]
+    for index, side in starts:
+        path = [index]
+        while True:
+            segment = segments[index]
+            exits = [other for other in segment["nets"] if other != side]
+            if len(exits) != 1:
+                stopped.append(f"{segment['where']} has no wired far head")
+                break
+            net = nets[segment["nets"][exits[0]]]
+            if minus in net["labels"]:
+                arrived.append(path)
+                break
+            if net["labels"]:
+                stopped.append(f"{segment['where']} leads to {', '.join(sorted(net['labels']))}")
+                break
+            onward = [head for head in net["heads"] if head != (index, exits[0])]
+            if len(onward) != 1:
+                stopped.append(f"{segment['where']} leads to a joint of {len(net['heads'])} heads")
+                break
+            index, side = onward[0]
+            if index in path:
+                stopped.append(f"{segment['where']} leads back into the string")
+                break
+            path.append(index)
+    return starts, arrived, stopped
+
+
+def centroid_spread(centroids):
+    """The largest distance between two group centroids and the two groups."""
+    worst = (0.0, None, None)
+    names = list(centroids)
+    for number, first in enumerate(names):
+        for second in names[number + 1:]:
+            distance = centroids[first].distance(centroids[second])
+            if distance > worst[0]:
+                worst = (distance, first, second)
+    return worst
+
+
+def check_resistor_array(path, schematic, case, tech):
+    """The drawn resistor array against its schematic: strings traced from the ports, sizes, dummies and centroids."""
+    strings, dummies = schematic_resistors(schematic)
+    groups = case_groups(case, list(strings))
+    layout, cell = read_layout(path)
+    flat = Flat(layout, cell, tech)
+    segments, problems = resistor_segments(flat, layout)
+    if not segments and not problems:
+        raise CheckError(f"{path}: no rppd or rhigh segment")
+    nets, wiring_problems = head_nets(flat, segments)
+    problems += wiring_problems
+
+    # Every port label on metal, and no net with two
+    for name in sorted({end for units in strings.values() for end in (units[0]["plus"], units[-1]["minus"])}
+                       | {RESISTOR_NET}):
+        if not any(name in net["labels"] for net in nets):
+            port_net(flat, name, path)
+            problems.append(f"the port {name} touches no segment head")
+    for net in nets:
+        if len(net["labels"]) > 1:
+            problems.append(f"one net carries the labels {', '.join(sorted(net['labels']))}")
+
+    # Strings from their plus ends
+    reached = [[] for _ in segments]
+    traced = {}
+    for name, units in strings.items():
+        plus, minus = units[0]["plus"], units[-1]["minus"]
+        starts, arrived, stopped = trace_string(segments, nets, plus, minus)
+        if not starts:
+            continue
+        if not arrived:
+            problems.append(f"string {name} does not reach {minus} from {plus} ({'; '.join(stopped)})")
+            continue
+        if len(arrived) > 1:
+            problems.append(f"string {name} reaches {minus} from {plus} by {len(arrived)} ways, not one")
+            continue
+        traced[name] = arrived[0]
+        for index in arrived[0]:
+            reached[index].append(name)
+
+        # Units and sizes as the schematic has them
+        if len(arrived[0]) != len(units):
+            problems.append(f"string {name} has {len(arrived[0])} units drawn and {len(units)} in the schematic")
+        for index, unit in zip(arrived[0], units):
+            segment = segments[index]
+            drawn, wanted = (segment["model"], *segment["size"]), (unit["model"], *unit["size"])
+            if drawn[0] != wanted[0] or any(abs(a - b) > 1e-6 for a, b in zip(drawn[1:], wanted[1:])):
+                problems.append(f"{unit['name']} is {segment['where']}, drawn as {drawn[0]} of {drawn[1]:.3f} by "
+                                f"{drawn[2]:.3f} um, not {wanted[0]} of {wanted[1]:.3f} by {wanted[2]:.3f} um")
+
+    # Dummies, both heads on the ring net
+    drawn_dummies = []
+    for index, segment in enumerate(segments):
+        on_ring = [side for side, net in segment["nets"].items() if RESISTOR_NET in nets[net]["labels"]]
+        if len(on_ring) == 2 and not reached[index]:
+            drawn_dummies.append((segment["model"], *segment["size"]))
+            continue
+        if len(reached[index]) != 1:
+            names = " and ".join(reached[index]) or "no string"
+            problems.append(f"{segment['where']} is reached by {names}")
+    if len(drawn_dummies) != len(dummies):
+        problems.append(f"{len(drawn_dummies)} dummies are drawn and {len(dummies)} in the schematic")
+    else:
+        rounded = [sorted((model, round(w, 6), round(l, 6)) for model, w, l in found)
+                   for found in (drawn_dummies, dummies)]
+        if rounded[0] != rounded[1]:
+            problems.append("the dummies drawn differ in model or size from the schematic's")
+
+    # Area-weighted centroid of each group's bodies, in database units
+    centroids = {}
+    for group in groups:
+        if not all(name in traced for name in group):
+            continue
+        x = y = total = 0
+        for name in group:
+            for index in traced[name]:
+                box = segments[index]["box"]
+                x += box.area() * (box.left + box.right)
+                y += box.area() * (box.bottom + box.top)
+                total += box.area()
+        centroids[group_name(group)] = db.DPoint(x / (2 * total), y / (2 * total))
+    distance, first, second = centroid_spread(centroids)
+    offset = distance * layout.dbu
+    # Float sums land a few ulps past an exact grid step
+    if offset > tech.grid + 1e-9:
+        problems.append(f"the body centroids of {first} and {second} are {offset * 1000:.2f} nm apart")
+    if len(centroids) != len(groups):
+        offset = None
+    figures = {"segments": len(segments), "units": {name: len(path) for name, path in traced.items()},
+               "dummies": len(drawn_dummies), "groups": len(groups), "offset": offset}
+    return figures, [f"{path}: {text}" for text in problems]
+
+
 # Guard rings
 
 def matched_groups(flat, path):
@@ -394,6 +697,11 @@ def matched_groups(flat, path):
         groups["npn"] = db.Region(units)
     channels = mos_channels(flat)
     for kind, region in (("nmos", channels - flat("NWell.drawing")), ("pmos", channels & flat("NWell.drawing"))):
+        if not region.is_empty():
+            groups[kind] = region
+    bodies = flat("PolyRes.drawing").interacting(flat("pSD.drawing"))
+    for kind, region in (("rppd", bodies.not_interacting(flat("nSD.drawing"))),
+                         ("rhigh", bodies.interacting(flat("nSD.drawing")))):
         if not region.is_empty():
             groups[kind] = region
     return groups
@@ -482,10 +790,12 @@ def check_guard_rings(path, tech):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check built layouts beyond DRC and LVS.")
-    parser.add_argument("check", choices=["guard-rings", "npn-array", "mos-array"])
+    parser.add_argument("check", choices=["guard-rings", "npn-array", "mos-array", "resistor-array"])
     parser.add_argument("layouts", nargs="+", help="GDS files, one cell each")
     parser.add_argument("--schematics", default="schematics",
-                        help="folder of the typed-out netlists, CELL.spice (npn-array, mos-array)")
+                        help="folder of the typed-out netlists, CELL.spice (npn-array, mos-array, resistor-array)")
+    parser.add_argument("--cases", default="tests/cases",
+                        help="folder of the case files, CELL.toml, that give the groups (resistor-array)")
     args = parser.parse_args(argv)
 
     try:
@@ -506,6 +816,15 @@ def main(argv=None):
                 summary = (f"fingers {counts} and {figures['dummies']} dummies in {figures['rows']} rows, traced "
                            f"from the ports, centroids {figures['offset'] * 1000:.1f} nm apart"
                            if figures["offset"] is not None else f"fingers {counts} traced")
+            elif args.check == "resistor-array":
+                schematic = Path(args.schematics) / (Path(path).stem + ".spice")
+                case = Path(args.cases) / (Path(path).stem + ".toml")
+                figures, problems = check_resistor_array(path, schematic, case, tech)
+                units = figures["units"]
+                summary = (f"{sum(units.values())} units in {len(units)} strings and {figures['dummies']} dummies "
+                           "traced from the ports")
+                if figures["groups"] > 1 and figures["offset"] is not None:
+                    summary += f", centroids of {figures['groups']} groups within {figures['offset'] * 1000:.2f} nm"
             else:
                 schematic = Path(args.schematics) / (Path(path).stem + ".spice")
                 figures, problems = check_npn_array(path, schematic, tech)
