@@ -95,6 +95,7 @@ checks: gds
 	$(PYTHON) -m avegap.checks guard-rings $(GDS)
 	$(PYTHON) -m avegap.checks npn-array $(NPN_GDS)
 	$(PYTHON) -m avegap.checks mos-array $(MOS_GDS)
+	$(PYTHON) -m avegap.checks resistor-array $(RES_GDS)
 
 # Sign off every configuration, then show what stays open. .ci/run sets
 # SHOW_PENDING=no and prints the list itself at its end.

@@ -81,7 +81,7 @@ The schematics are typed out by schematics/npn_array.py from the same case files
 
 LVS cannot see where a unit sits, and signoff's LVS compares the npn13G2 emitter count but not the emitter size. `python3 -m avegap.checks npn-array build/gds/npn_array_*.gds` therefore traces the nets from the ports C1, B1, E1 and C2, B2, E2 through the drawn metal and vias and finds the emitter windows and unit contacts that each net reaches. Each unit must be reached by the three ports of exactly one group, the group sizes must match the schematic in schematics/, the area-weighted emitter centroids of the two groups must lie within one grid step (5 nm) of each other, and every unit must hold the schematic's number of emitter windows, each exactly 0.07 um by 0.9 um as the kit's npn13G2 symbol gives it to LVS. The planted fault tests/faults/q1_unit_wired_as_q2.patch wires the Q1 unit at (4, 4) of the 6x6 into the Q2 tracks. signoff's faults check and tests/test_layout_faults.py plant it in a copy, and the check reports that group 1 has 3 units drawn and 4 in the schematic, and centroids 5328.8 nm apart.
 
-`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (the npn units, or the NMOS or PMOS channels of a MOS cell) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks, and the MOS arrays' own check below, run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
+`python3 -m avegap.checks guard-rings build/gds/*.gds` finds every matched group (the npn units, the NMOS or PMOS channels of a MOS cell, or the rppd and rhigh bodies of a resistor array) and requires a ring around the whole group that is closed on Activ and on Metal1, has no gap between contacts wider than one missing contact leaves (0.56 um), and is tied by its labels to the group's ring net, VSS for a p+ ring and VDD for an n-well ring. Extraction cannot show either of these. Both checks, and the MOS and resistor arrays' own checks below, run in `make checks`, print one line a layout, and fail on a missing or unreadable file.
 
 ### Emitter wiring resistance
 
@@ -188,6 +188,16 @@ The systematic rows are the project's own: the extracted mirror within 0.2% of i
 The cells of one row keep a systematic error of up to 0.02% or 0.023 mV. It comes from the extracted resistance of the source track, which meets its trunk at the left end of the row, so the outer A units and the inner B units see different drops. Cells of two or more rows cancel it, because the second row is reversed.
 
 The Pelgrom column is computed by tests/test_mos_benches.py from the kit's own mismatch parameters (sg13g2_moshv_mismatch.lib: 7 mV um and 0.5% um for sg13_hv_nmos, 4.5 mV um and 0.4% um for sg13_hv_pmos, and 3 nm of width and length a finger) and gm/Id of the first finger of A at the nominal tt point. Each finger's relative current variance is (gm/Id delvto)^2 + factuo^2 + (dw/W)^2 + (dl/L)^2, each device averages its fingers, and the pair's offset divides the current spread by gm/Id. The same test runs the benches over seeds 1 to 40 on the schematic netlists and holds every cell's sigma within 0.7 to 1.4 times the Pelgrom figure, which a factor of 2 either way fails. There the ratios are 0.75 to 1.13. The three lowest, 0.75 to 0.76 for pmirror_1to1_a64, ppair_a16 and ppair_a64, are sampling spread: one run of seeds 1 to 400 through the same functions of the test module, outside CI, gave 0.92 (nmirror_1to1_a128) to 1.03 (npair_a128) for the twelve cells. The stand-in tests also feed both decks with level-1 stub cells of known sizes and gate shifts, and read the ratio error and the offset back with the sign that each order gives.
+
+## Resistor arrays
+
+A resistor array (primitive `resistor_array`, cases rarray_* and bandgap_r0, r1 and r2) draws series strings of equal rppd or rhigh segments in one row. Each group of strings takes mirrored places about the middle of the row, and every block of the row ends in a dummy segment with both heads on VSS. The heads are joined by Metal1 jogs and Metal2 tracks above and below the row, and each end net rises on Metal3 to a labelled port over a p+ ring on VSS. schematics/resistor_array.py types out the schematic, one line a segment and one a dummy.
+
+### Own check of the resistor arrays
+
+`python3 -m avegap.checks resistor-array build/gds/CELL.gds` finds every segment as a PolyRes body (rppd under pSD alone, rhigh under pSD and nSD) with the contacts in the poly beyond each end, and grows the net of each head through Metal1 to Metal3 and the vias. Each string of the schematic is then traced from its plus-end port label through unlabelled joints, each of exactly two heads, to its minus-end port. Its unit count and the model, width and length of every segment must equal the schematic's lines. Segments with both heads on the VSS net are dummies, and their number must equal the schematic's. Every other segment must be reached by exactly one string. The groups come from the case file in tests/cases (`--cases`), one group a string unless the case lists `groups`, and the area-weighted body centroids of all groups must lie within one grid step (5 nm) of each other. The built cases read 0.00 nm, except bandgap_r0 and bandgap_r2 at 2.50 nm, because a segment whose length is an odd number of grid steps (RS3, RS5 and RH, 2.235, 2.035 and 7.395 um) sits half a step low.
+
+The planted fault tests/faults/resistor_unit_swapped.patch exchanges the first A and B units of rarray_1to1_n8. Each string keeps its four units in series between its own ports, and the check reports the centroids 590.00 nm apart. signoff's faults check and tests/test_resistor_checks.py plant it in a copy. The guard-ring check holds the rppd and rhigh bodies to a closed p+ ring on VSS.
 
 ## The bandgap reference
 
