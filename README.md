@@ -32,11 +32,11 @@ On a fresh machine with the tools below, run these two commands from the top of 
 | Module | Contents |
 |---|---|
 | `avegap.tech` | layers from the kit's KLayout layer table (sg13g2.lyp) and rule values from the DRC deck's rule file (sg13g2_tech_default.json) |
-| `avegap.devices` | the project's own sg13_hv_nmos and sg13_hv_pmos generator, p+ and n+ tap rows, closed p+ or n-well tie rings around any rectangle, and the npn13G2 unit from the SG13_dev PCell library |
+| `avegap.devices` | the project's own sg13_hv_nmos, sg13_hv_pmos, rppd and rhigh generators, p+ and n+ tap rows, closed p+ or n-well tie rings around any rectangle, and the npn13G2 unit from the SG13_dev PCell library |
 | `avegap.route` | straps, via arrays, via stacks and labelled pins |
 | `avegap.primitives` | the primitives, each a class that draws one cell and reports its ports |
 | `avegap.build` | draws the cells that case files describe |
-| `avegap.checks` | the own layout checks: guard rings, the npn array's groups, centroid and emitter windows, and the MOS arrays' fingers, dummies and centroids, all traced from the drawn layout |
+| `avegap.checks` | the own layout checks: guard rings, the npn array's groups, centroid and emitter windows, the MOS arrays' fingers, dummies and centroids, and the resistor arrays' strings, dummies and centroids, all traced from the drawn layout |
 | `avegap.sizing` | sizes the reference core from the kit's npn13G2, rppd and rhigh models |
 
 A cell is described by one TOML file in tests/cases, named after the cell:
@@ -191,7 +191,40 @@ The Pelgrom column is computed by tests/test_mos_benches.py from the kit's own m
 
 ## Resistor arrays
 
-A resistor array (primitive `resistor_array`, cases rarray_* and bandgap_r0, r1 and r2) draws series strings of equal rppd or rhigh segments in one row. Each group of strings takes mirrored places about the middle of the row, and every block of the row ends in a dummy segment with both heads on VSS. The heads are joined by Metal1 jogs and Metal2 tracks above and below the row, and each end net rises on Metal3 to a labelled port over a p+ ring on VSS. schematics/resistor_array.py types out the schematic, one line a segment and one a dummy.
+`avegap.devices.resistor` draws one straight rppd or rhigh segment with no kit PCell. The body is GatPoly under the PolyRes marker and a salicide block that overlaps it by 0.2 um on both sides. Each end has a salicided head of 0.43 um with one row of 0.16 um contacts, 0.2 um from the block as the kit's Rppd.c and Rhi.d rules require, under a Metal1 pad. The whole poly lies in pSD (for rhigh also an identical nSD) and EXTBlock, 0.18 um around it, which are the layers that Magic and the kit's LVS read to find the device. The body terminal is the substrate, as the kit's symbol has it (body=sub!), tied by the array's p+ ring to VSS. The width must be at least 0.5 um (Rppd.a, Rhi.a) and lie on the 10 nm grid, and the body length must be at least 0.5 um (Rppd.e, Rhi.f) and lie on the 5 nm manufacturing grid. A value past one of these limits is refused with a message that names the parameter.
+
+A resistor array (primitive `resistor_array`) draws series strings of segments in one row. A string's segments all have one length, and matched strings use the same length, so their ratio is their unit count ratio, heads included. Each group of strings takes mirrored places about the middle of the row, so the area-weighted centroids of all groups coincide. Matched strings are interleaved (`layout = "interleaved"`, ABABBABA for 4 and 4 units), and the ladders are nested from the middle out (`layout = "nested"`). rhigh strings are halved into blocks of their own at both ends of the row. Neighbouring segments of one length and material share one salicide block at the least poly pitch (1.18 um at 1 um width). Segments of different lengths or materials are spaced 1.82 um apart so that the salicide blocks keep their 0.42 um spacing (Sal.b). Every block ends in a dummy segment of its neighbour's length with both heads on VSS. The top and bottom of the row are the heads, where every segment sees the same heads and tracks, so no dummy row is drawn there.
+
+A string runs from its plus end down or up its first segment and turns at every joint, so the joints alternate between the channel above the row and the one below. Every net's heads join on one Metal2 track, and the tracks of each channel are packed from the left. Each end net rises on Metal3 from its middle head to a port over the ring. An end named VSS drops onto the ring instead.
+
+| Port | Metal | Description |
+|---|---|---|
+| string ends | Metal3 | each end net of a string, named in the case file, at the top or bottom edge |
+| VSS | Metal1 | the p+ ring, the dummies and the substrate under the segments |
+
+| Parameter | Values |
+|---|---|
+| width | segment width in um, for every string |
+| strings | a table each: name, units, length (um), ends (plus and minus net) and model (rppd or rhigh) |
+| groups | lists of strings that share one centroid; each string alone by default |
+| layout | interleaved or nested |
+
+schematics/resistor_array.py types out the schematic from the same case file, one line a segment as extraction gives it (w and l only) and one a shorted dummy. signoff's LVS merges each string's segments in series before it compares lengths.
+
+The three sets of the reference hold the schematic's lengths (schematics/bandgap_ref_sizing.toml), all at 1 um width, and tests/test_resistor_array.py holds every string within 0.05% of them. R1a and R1b are 34 and 33 segments of 52.44 um (1782.96 um and 1730.52 um, against 1782.77 um and 1730.84 um), so their ratio is 1.0303 in place of 1.0300. R0's seven ratio taps have no common length, because they form a geometric series (5.20 um down to 3.88 um). Each tap segment is therefore two mirrored halves, which puts every segment's centroid in the middle of the row, and the 192.23 um below tap 7 is eight segments of 24.03 um. R2's 31 magnitude segments of 6.16 um lie in order in the middle of the row, the 1060.07 um below tap 0 is forty segments of 26.50 um around them (1060.00 um), and the 14.79 um rhigh part is two halves of 7.395 um at the ends. The taps as one group, the bottom part and the rhigh part then share one centroid.
+
+Note that a string of N segments has N pairs of heads where the schematic's single resistor has one, and the kit's rppd model gives each head 35 Ohm um over the width. An operating point of the kit's typical rppd at 27 C (outside CI) gives the strings 0.515% (R1a), 0.485% (R1b) and 1.33% (R0 below the nominal tap 4) above the schematic's single resistors. Ratios of equal segments keep their drawn value, but R1 over R0 falls by about 0.8%, a third of a ratio step, which the ratio trim absorbs and the sizing does not see yet. The reference's schematic must draw its resistors as these strings when its layout is assembled.
+
+| Cell | Strings | Segment | Size | Area |
+|---|---|---|---|---|
+| rarray_1to1_n8 | A and B, 4 and 4 | 10 um | 14.34 um by 18.34 um | 263.0 um2 |
+| rarray_1to1_n32 | A and B, 16 and 16 | 20 um | 42.66 um by 28.34 um | 1209.0 um2 |
+| rarray_34to33_n67 | A and B, 34 and 33 | 10 um | 83.96 um by 18.34 um | 1539.8 um2 |
+| bandgap_r1 | R1A and R1B, 34 and 33 | 52.44 um | 83.96 um by 60.78 um | 5103.1 um2 |
+| bandgap_r0 | RS0 to RS6, two halves each, and RB, 8 | 1.94 um to 2.60 um, and 24.03 um | 39.82 um by 39.57 um | 1575.7 um2 |
+| bandgap_r2 | RS31 to RS1, 1 each, RB, 40, and RH (rhigh), 2 | 6.16 um, 26.50 um and 7.395 um | 98.32 um by 37.24 um | 3661.4 um2 |
+
+The sizes and areas are from `signoff run signoff/primitives.toml`, where every cell is clean in DRC and LVS. The three sets of the reference take 10,340 um2, against the 10,050 um2 that the area estimate below gives their resistors (twice their drawn width and length).
 
 ### Own check of the resistor arrays
 
