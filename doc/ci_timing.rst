@@ -43,6 +43,30 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - under 2 s each
      - 15 s for the spec check in all, with the npn_array bench
      - same run, spec check
+   * - ratio_rarray_1to1_n8, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.67 s to 0.71 s a run
+     - three runs of the command in the folders that ``signoff run signoff/primitives.toml --only spec -j 2`` wrote, at tt and at tt sample 1, or at sample 1 alone where the bench has no corner row. The six ratio benches took 111 s together under ``signoff sim -j 2``
+   * - ratio_rarray_1to1_n32, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.71 s to 0.74 s a run
+     - same method
+   * - ratio_rarray_34to33_n67, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.69 s to 0.74 s a run
+     - same method
+   * - ratio_bandgap_r1, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.71 s to 0.75 s a run
+     - same method
+   * - ratio_bandgap_r0, 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.74 s a run
+     - same method
+   * - ratio_bandgap_r2, 40 samples, two ngspice runs each (the extracted cell and its schematic)
+     - none set
+     - 0.76 s a run
+     - same method
    * - Faults (spacing_cut, guard_ring_open, q1_unit_wired_as_q2, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open)
      - under 10 minutes in all
      - 15 s
