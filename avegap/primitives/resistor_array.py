@@ -9,12 +9,11 @@ from avegap import devices, route
 from avegap.primitives import Primitive
 
 RING_NET = "VSS"
-JOG_WIDTH = 0.3
-TRACK_WIDTH = 0.3
-TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.7
 CHANNEL_GAP = 0.6
 RING_CLEARANCE = 0.6
-RISER_WIDTH = 0.3
+RISER_WIDTH = 0.8
 PORT_LENGTH = 1.0
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 LAYOUTS = ("interleaved", "nested")
@@ -301,21 +300,21 @@ class ResistorArray(Primitive):
                 for net, _, _ in row:
                     levels[net, end] = tech.snap(base + index * step)
 
-        # Jog each head on Metal1 to its track, and run the tracks on Metal2
-        half = JOG_WIDTH / 2
+        # Jog each head on Metal1, as wide as its pad, onto its track on Metal2
+        # with a row of vias. The jogs and vias of a short segment are a few
+        # ohms in series with it, so they are kept wide.
+        band = TRACK_WIDTH / 2
         for (net, end), columns in heads.items():
             y = levels[net, end]
             for column in columns:
-                unit = self.order[column]
-                pad = unit.segment.heads[end]
-                centre = tech.snap(unit.x + w / 2)
-                jog = (db.DBox(centre - half, pad.center().y, centre + half, y) if end == "top"
-                       else db.DBox(centre - half, y, centre + half, pad.center().y))
+                pad = self.order[column].segment.heads[end]
+                jog = (db.DBox(pad.left, pad.center().y, pad.right, y + band) if end == "top"
+                       else db.DBox(pad.left, y - band, pad.right, pad.center().y))
                 route.strap(top, tech, "Metal1", jog)
-                route.via_stack(top, tech, centre, y, "Metal1", "Metal2")
-            left = tech.snap(self.order[min(columns)].x + w / 2) - TRACK_WIDTH / 2
-            right = tech.snap(self.order[max(columns)].x + w / 2) + TRACK_WIDTH / 2
-            route.strap(top, tech, "Metal2", db.DBox(left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
+                route.via_array(top, tech, "Metal1", db.DBox(pad.left, y - band, pad.right, y + band))
+            left = self.order[min(columns)].segment.heads[end].left
+            right = self.order[max(columns)].segment.heads[end].right
+            route.strap(top, tech, "Metal2", db.DBox(left, y - band, right, y + band))
 
         # Close the p+ ring around the row and its channels
         inner = outline.dup()
@@ -333,20 +332,24 @@ class ResistorArray(Primitive):
             column = columns[len(columns) // 2]
             centre = tech.snap(self.order[column].x + w / 2)
             y = levels[net, end]
-            route.via_stack(top, tech, centre, y, "Metal2", "Metal3")
+            route.via_array(top, tech, "Metal2", db.DBox(centre - RISER_WIDTH / 2, y - band, centre + RISER_WIDTH / 2,
+                                                         y + band))
             if net == RING_NET:
                 # Drop onto the ring's Metal1 across the end of the channel
                 side = ring.outer.top - ring.hole.top if end == "top" else ring.hole.bottom - ring.outer.bottom
                 y_ring = tech.snap(ring.hole.top + side / 2 if end == "top" else ring.hole.bottom - side / 2)
-                route.via_stack(top, tech, centre, y_ring, "Metal1", "Metal3")
-                route.strap(top, tech, "Metal3", db.DBox(centre - RISER_WIDTH / 2, min(y, y_ring),
-                                                          centre + RISER_WIDTH / 2, max(y, y_ring)))
+                landing = db.DBox(centre - RISER_WIDTH / 2, y_ring - side / 2, centre + RISER_WIDTH / 2, y_ring + side / 2)
+                route.strap(top, tech, "Metal2", landing)
+                route.via_array(top, tech, "Metal1", landing)
+                route.via_array(top, tech, "Metal2", landing)
+                route.strap(top, tech, "Metal3", db.DBox(centre - RISER_WIDTH / 2, min(y, y_ring) - band,
+                                                          centre + RISER_WIDTH / 2, max(y, y_ring) + band))
                 continue
             if end == "top":
-                riser = db.DBox(centre - RISER_WIDTH / 2, y, centre + RISER_WIDTH / 2, ring.outer.top)
+                riser = db.DBox(centre - RISER_WIDTH / 2, y - band, centre + RISER_WIDTH / 2, ring.outer.top)
                 box = db.DBox(riser.left, ring.outer.top - PORT_LENGTH, riser.right, ring.outer.top)
             else:
-                riser = db.DBox(centre - RISER_WIDTH / 2, ring.outer.bottom, centre + RISER_WIDTH / 2, y)
+                riser = db.DBox(centre - RISER_WIDTH / 2, ring.outer.bottom, centre + RISER_WIDTH / 2, y + band)
                 box = db.DBox(riser.left, ring.outer.bottom, riser.right, ring.outer.bottom + PORT_LENGTH)
             route.strap(top, tech, "Metal3", riser)
             self.add_port(top, tech, net, "Metal3", box)
