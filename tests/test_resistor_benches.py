@@ -386,6 +386,10 @@ def schematic_resistances(folder, cell, corner, seed=None):
                                    bench.chains(strings))
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss avegap:miss:equal_unit_count_ratio: bandgap_r2's RS1 over RS31 reads -1.5e-7 off 1:1 on the "
+    "schematic, past the 1e-7 set from the 34 to 33 cell, because the rppd model's resistance moves with the "
+    "segment's voltage"))
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_schematic_ratio_of_equal_units_is_their_count_ratio(tmp_path, corner):
     deviations = []
