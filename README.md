@@ -217,14 +217,33 @@ Note that a string of N segments has N pairs of heads where the schematic's sing
 
 | Cell | Strings | Segment | Size | Area |
 |---|---|---|---|---|
-| rarray_1to1_n8 | A and B, 4 and 4 | 10 um | 14.34 um by 18.34 um | 263.0 um2 |
-| rarray_1to1_n32 | A and B, 16 and 16 | 20 um | 42.66 um by 28.34 um | 1209.0 um2 |
-| rarray_34to33_n67 | A and B, 34 and 33 | 10 um | 83.96 um by 18.34 um | 1539.8 um2 |
-| bandgap_r1 | R1A and R1B, 34 and 33 | 52.44 um | 83.96 um by 60.78 um | 5103.1 um2 |
-| bandgap_r0 | RS0 to RS6, two halves each, and RB, 8 | 1.94 um to 2.60 um, and 24.03 um | 39.82 um by 39.57 um | 1575.7 um2 |
-| bandgap_r2 | RS31 to RS1, 1 each, RB, 40, and RH (rhigh), 2 | 6.16 um, 26.50 um and 7.395 um | 98.32 um by 37.24 um | 3661.4 um2 |
+| rarray_1to1_n8 | A and B, 4 and 4 | 10 um | 14.34 um by 20.34 um | 291.7 um2 |
+| rarray_1to1_n32 | A and B, 16 and 16 | 20 um | 42.66 um by 30.34 um | 1294.3 um2 |
+| rarray_34to33_n67 | A and B, 34 and 33 | 10 um | 83.96 um by 20.34 um | 1707.7 um2 |
+| bandgap_r1 | R1A and R1B, 34 and 33 | 52.44 um | 83.96 um by 62.78 um | 5271.0 um2 |
+| bandgap_r0 | RS0 to RS6, two halves each, and RB, 8 | 1.94 um to 2.60 um, and 24.03 um | 39.82 um by 41.37 um | 1647.4 um2 |
+| bandgap_r2 | RS31 to RS1, 1 each, RB, 40, and RH (rhigh), 2 | 6.16 um, 26.50 um and 7.395 um | 98.32 um by 38.24 um | 3759.8 um2 |
 
-The sizes and areas are from `signoff run signoff/primitives.toml`, where every cell is clean in DRC and LVS. The three sets of the reference take 10,340 um2, against the 10,050 um2 that the area estimate below gives their resistors (twice their drawn width and length).
+The sizes and areas are from `signoff run signoff/primitives.toml`, where every cell is clean in DRC and LVS. The three sets of the reference take 10,680 um2, against the 10,050 um2 that the area estimate below gives the schematic's resistors (twice their drawn width and length).
+
+### Resistor ratio figures
+
+benches/resistor_ratio.py is a command bench, one `ratio_CELL` bench for each array. It drives every chain of strings with 1 uA, from a plus end that is no string's minus end to the grounded minus ends and VSS, with the taps left open, and reads each string's resistance as its drop over that current. Each string's ratio to the first string listed is then compared with the same ratio of the cell's schematic, simulated in a second ngspice run at the same corner and temperature with the mismatch sections and the seed taken out of signoff's header. Both runs set reltol to 1e-9, because the default tolerance would allow 1e-3 on a 0.05% row. The bench prints STRING_error_pct for every string but the first, error_pct (the worst, with its sign) and every string's resistance, and it exits non-zero on a missing file or port, an ngspice error, an unparsed value or a string that drops nothing.
+
+The systematic rows are the project's own: the extracted ratios within 0.05% of the schematic's at every corner, with `parasitics = "rc"` on every array. These figures are from `signoff run signoff/primitives.toml` on the extracted cells. The sigma is that of the ratio named in the last column over 40 samples at tt, and the hand figure comes from the kit's smm_rsh (1.5% um), smm_w and smm_l (0.01 um^1.5) in resistors_mod_mismatch.lib. Each segment's relative variance is (smm_rsh/sqrt(L W))^2 + (smm_w/sqrt(L)/W)^2 + (smm_l/sqrt(W)/L)^2, scaled by the share of its resistance outside the two heads, which carry no mismatch, and a string averages its segments.
+
+| Cell | Error at tt | ss_cold | ff_hot | Sigma, 40 samples | Hand | Ratio |
+|---|---|---|---|---|---|---|
+| rarray_1to1_n8 | -0.0033% | -0.0031% | -0.0036% | 0.394% | 0.399% | B against A |
+| rarray_1to1_n32 | -0.00042% | -0.00039% | -0.00046% | 0.149% | 0.142% | B against A |
+| rarray_34to33_n67 | -0.000060% | -0.000055% | -0.000065% | 0.139% | 0.138% | B against A |
+| bandgap_r1 | +0.000047% | +0.000043% | +0.000051% | 0.0690% | 0.0607% | R1B against R1A |
+| bandgap_r0 | -1.97% | -1.75% | -2.24% | 0.747% | 0.769% | RB against RS0 |
+| bandgap_r2 | -0.91% | -0.81% | -1.03% | 1.08% | 1.01% | RS1 against RS31 |
+
+tests/test_resistor_benches.py runs bandgap_r0's schematic over seeds 1 to 40 and holds the sigma of RB against RS0 within 0.7 to 1.4 times the hand figure, which a factor of 2 either way fails. It reads 0.601% against 0.769% (0.78). One run of 200 seeds outside CI, before R0's and R2's bottom parts were cut into shorter segments, gave 1.001 (bandgap_r0), 0.912 (bandgap_r1) and 1.034 (bandgap_r2). The hand figures of the other cells come from the same functions of the test module, run outside CI.
+
+The matched arrays meet their rows with a wide margin. The ladders do not: each tap segment of 1.2 kOhm to 1.7 kOhm carries the contacts of its heads and its jogs, some 20 Ohm to 30 Ohm, which the long bottom segments hardly see, and the first tap segment also carries the riser that feeds the ladder. Their rows are therefore printed only (stretch), and signoff/pending lists them with the three layouts that were tried. The tap segments agree closely with each other: R2's RS30 to RS2 lie within 0.015% of a segment, and R0's RS1 to RS6 within 1.0% of a segment, about 0.01 LSB of the ratio trim. Note that bandgap_r2's equal segments are not exactly in their count ratio on the schematic either. The rppd model's resistance moves with the segment's voltage, so RS1 against RS31 reads -1.5e-7 there, past the 1e-7 that the test allows (a listed miss).
 
 ### Own check of the resistor arrays
 
@@ -265,7 +284,7 @@ The nets that the benches force or probe carry these labels, which the layout wi
 | npn | 1,713 um2 | 2 | 3,425 um2 |
 | routing | | 1.25 | 80,516 um2 |
 
-The estimate is 80,500 um2 against the goal of 40,000 um2. It was 27,800 um2 before the gate-drive change and 65,700 um2 before the 4 + 32 pair, whose 36 npn units and the op-amp's NMOS diodes, widened from 24 um to 48 um for the input pair's headroom, add 14,800 um2 between them. The input pair, the op-amp's NMOS diodes, the gate-line capacitor, the mirror units and their degeneration resistors carry the growth, and doc/gate_drive_study.rst gives the cost of each option of the gate drive. The area row stays open until the layout is drawn.
+The estimate is 80,500 um2 against the goal of 40,000 um2. It was 27,800 um2 before the gate-drive change and 65,700 um2 before the 4 + 32 pair, whose 36 npn units and the op-amp's NMOS diodes, widened from 24 um to 48 um for the input pair's headroom, add 14,800 um2 between them. The input pair, the op-amp's NMOS diodes, the gate-line capacitor, the mirror units and their degeneration resistors carry the growth, and doc/gate_drive_study.rst gives the cost of each option of the gate drive. The area row stays open until the layout is drawn. Of the parts, R1a with R1b, R0 with its taps and R2 with its taps and rhigh part are drawn (bandgap_r1, bandgap_r0 and bandgap_r2 under Resistor arrays). Together they take 10,680 um2, a spacing factor of 2.1 over their own 5,000 um2 against the estimate's 2.
 
 ### Trim ladders
 
