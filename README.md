@@ -478,7 +478,7 @@ The rows stay on signoff/pending until the layout is drawn, because signoff meet
 |---|---|
 | avegap/ | the Python package |
 | schematics/ | the reference's schematic and node sets and the scripts that type them out, the trim ladders, and the scripts that type out the arrays' netlists |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the command benches and studies in Python |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | unit tests, cases (tests/cases), planted faults (tests/faults) |
 | doc/ | design review table, the gate-drive study and CI timing |
