@@ -243,7 +243,7 @@ The systematic rows are the project's own: the extracted ratios within 0.05% of 
 
 tests/test_resistor_benches.py runs bandgap_r0's schematic over seeds 1 to 40 and holds the sigma of RB against RS0 within 0.7 to 1.4 times the hand figure, which a factor of 2 either way fails. It reads 0.601% against 0.769% (0.78). One run of 200 seeds outside CI, before R0's and R2's bottom parts were cut into shorter segments, gave 1.001 (bandgap_r0), 0.912 (bandgap_r1) and 1.034 (bandgap_r2). The hand figures of the other cells come from the same functions of the test module, run outside CI.
 
-The matched arrays meet their rows with a wide margin. The ladders do not: each tap segment of 1.2 kOhm to 1.7 kOhm carries the contacts of its heads and its jogs, some 20 Ohm to 30 Ohm, which the long bottom segments hardly see, and the first tap segment also carries the riser that feeds the ladder. Their rows are therefore printed only (stretch), and signoff/pending lists them with the three layouts that were tried. The tap segments agree closely with each other: R2's RS30 to RS2 lie within 0.015% of a segment, and R0's RS1 to RS6 within 1.0% of a segment, about 0.01 LSB of the ratio trim. Note that bandgap_r2's equal segments are not exactly in their count ratio on the schematic either. The rppd model's resistance moves with the segment's voltage, so RS1 against RS31 reads -1.5e-7 there, past the 1e-7 that the test allows (a listed miss).
+The matched arrays meet their rows with a wide margin. The ladders do not: each tap segment of 1.2 kOhm to 1.7 kOhm carries the contacts of its heads and its jogs, some 20 Ohm to 30 Ohm, which the long bottom segments hardly see, and the first tap segment also carries the riser that feeds the ladder. Their rows are therefore printed only (stretch), and signoff/pending lists them as misses with the three layouts that were tried. The tap segments agree closely with each other: R2's RS30 to RS2 lie within 0.015% of a segment, and R0's RS1 to RS6 within 1.0% of a segment, about 0.01 LSB of the ratio trim. Note that bandgap_r2's equal segments are not exactly in their count ratio on the schematic either. The rppd model's resistance moves with the segment's voltage, so RS1 against RS31 reads -1.5e-7 there, past the 1e-7 that the test allows (a listed miss).
 
 ### Own check of the resistor arrays
 
