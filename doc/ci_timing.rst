@@ -15,33 +15,33 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 5 s
      - ``bash .ci/run`` on a clean clone, empty HOME
-   * - ``make all`` (sizing, trim ladder views, the reference's schematic, sixteen primitive layouts and all netlists)
+   * - ``make all`` (sizing, trim ladder views, the reference's schematic, 22 primitive layouts and all netlists)
      - none set
-     - 35 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
-   * - Unit tests (456 tests and 2 listed misses, among them the calibration sessions with five brute-force seeds and a chip short of PTAT current, the corner shift at three corners, the 80 mismatch runs of the MOS benches, the fault patches applied to copies, a whole sizing run, the noise estimates and the 2 ms ripple transient)
+     - 39 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, with the six resistor arrays
+   * - Unit tests (615 tests and 5 listed misses, among them the calibration sessions with five brute-force seeds and a chip short of PTAT current, the corner shift at three corners, the 80 mismatch runs of the MOS benches, 40 seeds of bandgap_r0's ratio, the fault patches applied to copies, a whole sizing run, the noise estimates and the 2 ms ripple transient)
      - none set
-     - 268 s
+     - 288 s
      - same run
-   * - Own layout checks (``make checks``, sixteen layouts)
+   * - Own layout checks (``make checks``, 22 layouts)
      - none set
-     - 1 s
+     - 3 s
      - same run
    * - npn_array bench, 3 corners, 3 cells
      - under 2 s each
      - 0.9 s for all runs
      - ``signoff run signoff/primitives.toml``, spec check, before the 6x6 array
-   * - DRC, four array cells and twelve MOS cells
+   * - DRC, four npn array cells, twelve MOS cells and six resistor arrays
      - under 3 minutes for bandgap_ref
-     - 6 s
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
-   * - LVS and extraction, sixteen cells, the twelve MOS cells with ``parasitics = "rc"``
+     - 11 s
+     - ``bash .ci/run`` on a clean clone, empty HOME, with the six resistor arrays
+   * - LVS and extraction, 22 cells, the MOS cells and resistor arrays with ``parasitics = "rc"``
      - under 3 minutes for bandgap_ref
-     - 2 s and 2 s
+     - 3 s and 5 s
      - same run, lvs and pex checks
    * - mos_mirror and mos_pair, 3 corners and 40 samples, six cells in each deck
      - under 2 s each
-     - 15 s for the spec check in all, with the npn_array bench
+     - 42 s for the spec check in all, with the npn_array bench and the six ratio benches
      - same run, spec check
    * - ratio_rarray_1to1_n8, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
      - none set
@@ -59,17 +59,17 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - none set
      - 0.71 s to 0.75 s a run
      - same method
-   * - ratio_bandgap_r0, 40 samples, two ngspice runs each (the extracted cell and its schematic)
+   * - ratio_bandgap_r0, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
      - none set
      - 0.74 s a run
      - same method
-   * - ratio_bandgap_r2, 40 samples, two ngspice runs each (the extracted cell and its schematic)
+   * - ratio_bandgap_r2, 3 corners and 40 samples, two ngspice runs each (the extracted cell and its schematic)
      - none set
      - 0.76 s a run
      - same method
-   * - Faults (spacing_cut, guard_ring_open, q1_unit_wired_as_q2, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open)
+   * - Faults (spacing_cut, guard_ring_open, q1_unit_wired_as_q2, pair_finger_gate_swapped, mirror_units_swapped, nwell_ring_open, resistor_unit_swapped)
      - under 10 minutes in all
-     - 15 s
+     - 18 s
      - same run, faults check
    * - ``signoff run signoff/primitives.toml``
      - none set
@@ -133,8 +133,8 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
    * - Whole ``bash .ci/run``
      - 60 minutes
-     - 596 s, of which 288 s for ``make signoff`` on both configurations (392 s before the 4 + 32 npn pair)
-     - ``bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
+     - 673 s, of which 338 s for ``make signoff`` on both configurations (596 s and 288 s before the resistor arrays)
+     - ``bash .ci/run`` on a clean clone, empty HOME, with the six resistor arrays
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
      - 1415 s: unit tests 371 s, ``make signoff`` 1003 s, of which the primitives' spec check took 57 s and the bandgap_ref spec check 867 s (848 s in all before the 4 + 32 npn pair, which makes every simulation of the reference carry 36 npn units in place of nine)
