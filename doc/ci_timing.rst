@@ -73,8 +73,8 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - same run, faults check
    * - ``signoff run signoff/primitives.toml``
      - none set
-     - 29 s (1 minute 53 s of CPU time)
-     - the command on its own, after the MOS mirrors and pairs were added
+     - 69 s (5 minutes 13 s of CPU time)
+     - the command on its own on six cores (taskset -c 2-7), with the six resistor arrays
    * - ``python3 -m avegap.sizing`` (35 ngspice runs, 36 npn units in each core copy)
      - none set
      - 27 s
