@@ -225,7 +225,7 @@ class ResistorArray(Primitive):
         return sides
 
     def heads(self):
-        """Each net's heads as (column, end) pairs, dummies on VSS at both ends."""
+        """Columns of each net's heads, by net and end of the row, the dummies on VSS at both ends."""
         nets = {}
         for column, unit in enumerate(self.order):
             if unit.string is None:
