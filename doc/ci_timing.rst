@@ -137,7 +137,7 @@ CI must finish within 60 minutes on a machine with 2 cores. ``.ci/run`` prints t
      - ``bash .ci/run`` on a clean clone, empty HOME, with the six resistor arrays
    * - Whole ``bash .ci/run`` on 2 cores
      - 60 minutes
-     - 1415 s: unit tests 371 s, ``make signoff`` 1003 s, of which the primitives' spec check took 57 s and the bandgap_ref spec check 867 s (848 s in all before the 4 + 32 npn pair, which makes every simulation of the reference carry 36 npn units in place of nine)
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, after the 4 + 32 npn pair
+     - 1488 s: unit tests 419 s, ``make signoff`` 1025 s, of which the primitives' spec check took 151 s with the six ratio benches and the bandgap_ref spec check 800 s (1415 s before the resistor arrays, with 57 s for the primitives' spec check)
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, empty HOME, with the six resistor arrays
 
 The reference's model bench and the bias bank's bench are added here when each is first written.
