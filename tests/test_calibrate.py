@@ -1,5 +1,7 @@
 # Calibration routine on hand-made readings
 
+import re
+
 import pytest
 
 from avegap import calibrate
@@ -296,3 +298,60 @@ def test_flattest_code_refuses_missing_or_garbled_readings():
         readings[2] = (bad, 0.8)
         with pytest.raises(ReadingError, match="ratio 2 at 27 C"):
             calibrate.flattest_ratio_code(readings, 0.0)
+
+
+class WarmingSession:
+    """ngspice in place: VREF flat at 0.8 V, IZTC 5 uA at 27 C rising 0.1 % a kelvin."""
+
+    def __init__(self, *arguments):
+        self.temperature = calibrate.LOW
+        self.supply = calibrate.SUPPLY
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+    def set_codes(self, magnitude, ratio, temperature=calibrate.LOW):
+        self.temperature = temperature
+        self.supply = calibrate.SUPPLY
+
+    def keep_start(self, table):
+        pass
+
+    def table(self, analysis, vectors, name):
+        # Sweep the named variable, the other one held at the session's value
+        words = analysis.split()
+        if words[0] == "op":
+            points = [(self.temperature, self.supply)]
+        else:
+            variable, start, stop, step = words[1], *map(float, words[2:])
+            values = [start + index * step for index in range(round((stop - start) / step) + 1)]
+            points = [(value, self.supply) if variable == "temp" else (self.temperature, value) for value in values]
+
+        columns = {"v(vref)": [0.8 for _ in points],
+                   "i(vload)": [5e-6 * (1 + 1e-3 * (temperature - 27)) for temperature, _ in points]}
+        return {vector: columns.get(vector, [1.0] * len(points)) for vector in vectors}
+
+
+def test_iztc_current_is_printed_at_27c(monkeypatch, capsys):
+    monkeypatch.setattr(calibrate, "Session", WarmingSession)
+    code = calibrate.main(["--header", "h", "--netlist", "n", "--folder", "unused", "--codes", "16", "4"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+
+    # Compare with 5 uA, not the 4.665 uA at -40 C
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    assert "iztc_ua" in figures
+    assert float(figures["iztc_ua"]) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_iztc_read_at_cold_end_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/iztc_read_at_cold_end.patch")
+    test = "tests/test_calibrate.py::test_iztc_current_is_printed_at_27c"
+    failed = failed_tests(copy, test)
+    print(failed)
+    assert list(failed) == [test]
+    assert "4.665 == 5.0" in failed[test]
