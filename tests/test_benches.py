@@ -1,6 +1,7 @@
 # Bandgap benches on stand-in cells with known answers
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -28,7 +29,12 @@ def run(tmp_path, bench, cell, vdd=3.3):
     cell = "\n".join([cell] + [f"Rnodeset_{node} {node} 0 1e12" for node in nodes])
     deck = tmp_path / f"{bench}.sp"
     deck.write_text("\n".join([title, f".param vdd={vdd}", f".subckt bandgap_ref {PORTS}", cell, ".ends", body]))
-    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+
+    # Run on one thread from an own start-up file
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path,
+                            env=environment)
     figures = {}
     for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", result.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
@@ -216,3 +222,36 @@ def test_release_reads_the_threshold_share(tmp_path, share):
 def test_release_fails_when_the_pull_down_never_lets_go(tmp_path):
     figures, result = run(tmp_path, "release", releasing_cell(10))
     assert "release_pct" not in figures
+
+
+# A divider whose Thevenin resistance with the deck's 10 pF on VREF puts one
+# pole near 100 kHz, between the deck's frequencies
+TOP = 660e3
+BOTTOM = 210e3
+LOAD = 10e-12
+PSRR_POINTS = {"psrr_10khz_db": 10e3, "psrr_100khz_db": 100e3, "psrr_1mhz_db": 1e6}
+
+
+def test_psrr_reads_the_divider_pole(tmp_path):
+    figures, result = run(tmp_path, "psrr", f"Rtop VDD VREF {TOP:g}\nRbottom VREF VSS {BOTTOM:g}")
+    assert result.returncode == 0, result.stdout[-2000:]
+
+    # Hand values: the divider ratio, then one pole from its two resistors in parallel
+    share = BOTTOM / (TOP + BOTTOM)
+    pole = 1 / (2 * math.pi * TOP * BOTTOM / (TOP + BOTTOM) * LOAD)
+    print(f"divider {share:.6f}, pole {pole / 1e3:.3f} kHz")
+    hand = {name: -20 * math.log10(share) + 10 * math.log10(1 + (frequency / pole) ** 2)
+            for name, frequency in PSRR_POINTS.items()}
+    for name in PSRR_POINTS:
+        print(f"{name}: deck {figures.get(name)}, hand {hand[name]:.4f} dB")
+    for name in PSRR_POINTS:
+        assert figures.get(name) == [pytest.approx(hand[name], abs=0.01)]
+
+
+def test_psrr_1mhz_from_100khz_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/psrr_1mhz_from_100khz.patch")
+    test = "tests/test_benches.py::test_psrr_reads_the_divider_pole"
+    failed = failed_tests(copy, test)
+    print(failed)
+    assert list(failed) == [test]
+    assert "[15.3605] == [32.397" in failed[test]
