@@ -1,8 +1,10 @@
 # Area estimate against hand values and bad netlists
 
+import klayout.db as db
 import pytest
 
-from avegap import area
+from avegap import area, devices
+from tests.patching import failed_tests, patched_copy
 
 TINY = """* tiny
 .subckt child A B
@@ -39,6 +41,40 @@ def test_mos_counted_as_drawn():
 
     # Diffusion strips and gate heads add a few tenths of a micron a finger
     assert gate < result.devices["mos"] < 1.3 * gate
+
+
+def drawn_box(tech, kind, w, l, fingers):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("reference")
+    devices.mos(cell, tech, kind, w, l, fingers)
+    return cell.dbbox().area()
+
+
+@pytest.mark.parametrize("model, kind, w, l, fingers", [("sg13_hv_pmos", "p", 280, 10, 28),
+                                                        ("sg13_hv_nmos", "n", 40, 2, 4)])
+def test_mos_area_equals_the_drawn_cell(tech, model, kind, w, l, fingers):
+    netlist = f".subckt top D G S\nXM1 D G S S {model} w={w}u l={l}u ng={fingers} m=1\n.ends\n"
+    figure = area.estimate(netlist, "top").devices["mos"]
+
+    # Draw the device with the same finger count, and in one finger to show
+    # that the case tells them apart. At 280u/10u the two boxes differ by
+    # only 1 um2, so the figure must match the drawn box exactly.
+    expected = drawn_box(tech, kind, w / fingers, l, fingers)
+    single = drawn_box(tech, kind, w, l, 1)
+    print(f"{model} {w}u/{l}u in {fingers} fingers: estimate {figure:.3f} um2, drawn {expected:.3f} um2, "
+          f"one finger {single:.3f} um2")
+    assert single != pytest.approx(expected, rel=1e-9)
+    assert figure == pytest.approx(expected, rel=1e-9)
+
+
+def test_mos_fingers_drawn_as_multiplier_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/mos_fingers_from_multiplier.patch")
+    test = "tests/test_area.py::test_mos_area_equals_the_drawn_cell"
+    failed = failed_tests(copy, "tests/test_area.py::test_mos_counted_as_drawn", test)
+    print(failed)
+    assert sorted(failed) == [f"{test}[sg13_hv_nmos-n-40-2-4]", f"{test}[sg13_hv_pmos-p-280-10-28]"]
+    assert "== 3354.2264" in failed[f"{test}[sg13_hv_pmos-p-280-10-28]"]
 
 
 @pytest.mark.parametrize("total, over", [(40000.0, False), (40000.5, True), (39999.5, False)])
