@@ -68,6 +68,16 @@ def test_mos_area_equals_the_drawn_cell(tech, model, kind, w, l, fingers):
     assert figure == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss avegap:miss:one_finger_box_1pct: the first form of the case required the one-finger drawing "
+    "of 280u/10u to differ from the 28-finger one by 1%, and they differ by 0.03%"))
+def test_one_finger_drawing_differs_by_a_percent(tech):
+    expected = drawn_box(tech, "p", 10.0, 10.0, 28)
+    single = drawn_box(tech, "p", 280.0, 10.0, 1)
+    print(f"280u/10u: 28 fingers {expected:.3f} um2, one finger {single:.3f} um2")
+    assert abs(single / expected - 1) > 0.01
+
+
 def test_mos_fingers_drawn_as_multiplier_is_caught(tmp_path):
     copy = patched_copy(tmp_path, "tests/faults/mos_fingers_from_multiplier.patch")
     test = "tests/test_area.py::test_mos_area_equals_the_drawn_cell"
