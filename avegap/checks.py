@@ -731,8 +731,8 @@ def closed_around(region, devices):
     return any(hole_around(polygon, devices) is not None for polygon in region.merged().each())
 
 
-def ring_faults(flat, footprint, devices, net_name, gap, bridge):
-    """What is wrong with one diffusion loop as a guard ring: open Metal1 or contacts, or the wrong net."""
+def open_faults(flat, footprint, devices, gap, bridge):
+    """Open Metal1 or contacts of one diffusion loop around a group."""
     faults = []
     metal = flat("Metal1.drawing") & footprint
     if not closed_around(metal, devices):
@@ -740,6 +740,13 @@ def ring_faults(flat, footprint, devices, net_name, gap, bridge):
     contacts = flat("Cont.drawing") & footprint
     if not closed_around(contacts.sized(bridge), devices):
         faults.append(f"has a gap wider than {gap:.2f} um between contacts")
+    return faults
+
+
+def ring_faults(flat, footprint, devices, net_name, gap, bridge):
+    """What is wrong with one diffusion loop as a guard ring: open Metal1 or contacts, or the wrong net."""
+    faults = open_faults(flat, footprint, devices, gap, bridge)
+    contacts = flat("Cont.drawing") & footprint
 
     # Net of the ring from the labels on its wiring
     net = grow_net(flat, {"Metal1": flat("Metal1.drawing").interacting(contacts)})
@@ -747,6 +754,46 @@ def ring_faults(flat, footprint, devices, net_name, gap, bridge):
     if names != {net_name}:
         faults.append(f"is tied to {', '.join(sorted(names)) or 'no labelled net'}, not {net_name}")
     return faults
+
+
+def tie_faults(flat, footprint, devices, gap, bridge):
+    """What is wrong with a diffusion loop as the tie of a group's own well: open, not on one net, or off every port."""
+    faults = open_faults(flat, footprint, devices, gap, bridge)
+
+    # Count a port only off the loop's own Metal1. A label on the loop
+    # names it without wiring it to anything.
+    contacts = flat("Cont.drawing") & footprint
+    net = grow_net(flat, {"Metal1": flat("Metal1.drawing").interacting(contacts)})
+    names = net_labels(flat, net)
+    ported = net_labels(flat, dict(net, Metal1=net["Metal1"] - footprint))
+    if not names:
+        faults.append("is tied to no labelled net")
+    elif len(names) > 1:
+        faults.append(f"is tied to {', '.join(sorted(names))}, not one net")
+    elif not ported:
+        name = next(iter(names))
+        faults.append(f"reaches no port of {name} through metal, only the label {name} on itself")
+    return names, faults
+
+
+def well_tie(flat, devices, loops, ring, gap, bridge):
+    """The net that ties the n-well holding a group, and what is wrong with that tie.
+
+    The well is tied by the group's ring when that ring lies in it, else by
+    the first whole loop in it that is wired to a port.
+    """
+    well = flat("NWell.drawing").interacting(devices)
+    ties = [loop for loop in loops if (db.Region(loop) - well).is_empty()]
+    if ring in ties:
+        return None, []
+    if not ties:
+        return None, ["its own n-well holds no n+ ring around it"]
+    results = []
+    for tie in ties:
+        results.append(tie_faults(flat, db.Region(tie), devices, gap, bridge))
+        if not results[-1][1]:
+            return next(iter(results[-1][0])), []
+    return None, [f"the n+ ring in its own n-well {text}" for text in results[0][1]]
 
 
 def check_guard_rings(path, tech):
@@ -782,9 +829,19 @@ def check_guard_rings(path, tech):
                 break
         if faults[-1]:
             problems += [f"{where}: its {ring} ring {text}" for text in faults[0]]
-        else:
-            article = "an" if ring.startswith("n") else "a"
-            found.append(f"{device} group of {devices.count()} in {article} {ring} ring tied to {net_name}")
+            continue
+        article = "an" if ring.startswith("n") else "a"
+        summary = f"{device} group of {devices.count()} in {article} {ring} ring tied to {net_name}"
+
+        # Check the tie of the group's own n-well where the ring lies outside it
+        if kind == "n":
+            body, well_faults = well_tie(flat, devices, loops, loop, gap, bridge)
+            if well_faults:
+                problems += [f"{where}: {text}" for text in well_faults]
+                continue
+            if body is not None:
+                summary += f", its own n-well tied to {body}"
+        found.append(summary)
     return found, problems
 
 

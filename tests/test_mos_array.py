@@ -6,9 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from avegap import build, checks, devices, tech as kit
+from avegap import build, checks, devices, route, tech as kit
 from avegap.primitives.mos_array import MosMirror, MosPair, centroid_order
-from tests.patching import patched_copy, run_in
+from tests.patching import failed_tests, patched_copy, run_in
 
 CASES = sorted(path for path in Path("tests/cases").glob("*.toml") if '"mos_' in path.read_text())
 MIRRORS = [path for path in CASES if "mirror" in path.stem]
@@ -217,6 +217,7 @@ def test_ring_around_the_group(built, tech):
     print(found, problems)
     ring = "a p+ ring tied to VSS" if primitive.device == "nmos" else "an n-well ring tied to VDD"
     assert problems == [] and len(found) == 1 and ring in found[0]
+    assert found[0].endswith(", its own n-well tied to S") == (getattr(primitive, "body", "rail") == "source")
 
 
 def test_ports_are_labelled_on_metal(built, tech):
@@ -246,11 +247,35 @@ def n_ring_cut(tech, tmp_path, layer):
 
 
 @pytest.mark.parametrize("layer, message", [("Activ.drawing", "lies in no n-well ring that is closed on Activ"),
-                                            ("Metal1.drawing", "its n-well ring is not closed on Metal1")])
+                                            ("Metal1.drawing", "its n-well ring is not closed on Metal1"),
+                                            ("NWell.drawing", "lies in no n-well ring that is closed on Activ")],
+                         ids=["activ", "metal1", "nwell"])
 def test_n_ring_cut_by_one_grid_step_is_open(tech, tmp_path, layer, message):
     found, problems = n_ring_cut(tech, tmp_path, layer)
     print(found, problems)
     assert found == [] and len(problems) == 1 and message in problems[0]
+
+
+def test_n_ring_without_its_well_is_no_ring(tech, tmp_path):
+    layout, cell, primitive = draw(Path("tests/cases/pmirror_1to1_a64.toml"), tech)
+
+    # Keep the NWell inside the ring's hole only
+    shapes = cell.shapes(layout.layer(*tech.layer("NWell.drawing")))
+    kept = db.Region(shapes) & db.Region(primitive.ring.hole.to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(kept)
+    found, problems = checks.check_guard_rings(write(layout, tmp_path, "pmirror_1to1_a64"), tech)
+    print(found, problems)
+    assert found == [] and len(problems) == 1
+    assert "pmos group (12 devices) lies in no n-well ring that is closed on Activ" in problems[0]
+
+
+def test_ring_without_its_well_is_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/n_ring_without_well.patch")
+    cut = "tests/test_mos_array.py::test_n_ring_cut_by_one_grid_step_is_open"
+    bare = "tests/test_mos_array.py::test_n_ring_without_its_well_is_no_ring"
+    failed = failed_tests(copy, cut, bare)
+    assert sorted(failed) == [f"{cut}[nwell]", bare]
 
 
 def test_pmos_outside_its_ring_is_found(tech, tmp_path):
@@ -267,6 +292,143 @@ def test_source_body_pair_keeps_both_rings(tech, tmp_path):
     loops = checks.ring_activ(flat, "n")
     print(len(loops))
     assert len(loops) == 2
+
+
+def inner_ring(layout, cell, tech):
+    """Outer and hole boxes of the smaller of the two n+ rings of a source-body pair, in um."""
+    loops = sorted(checks.ring_activ(checks.Flat(layout, cell, tech), "n"), key=lambda polygon: polygon.area())
+    assert len(loops) == 2
+    hole = db.Polygon(list(loops[0].each_point_hole(0))).bbox()
+    return loops[0].bbox().to_dtype(layout.dbu), hole.to_dtype(layout.dbu)
+
+
+def erase_labels(layout, cell, tech, name):
+    shapes = cell.shapes(layout.layer(*tech.layer("Metal1.text")))
+    for shape in list(shapes.each()):
+        if shape.text_string == name:
+            shapes.erase(shape)
+
+
+def erase_vias(layout, cell, tech, outer, hole):
+    """Remove the Via1 shapes that sit on a ring between outer and hole."""
+    shapes = cell.shapes(layout.layer(*tech.layer("Via1.drawing")))
+    erased = 0
+    for shape in list(shapes.each()):
+        centre = shape.dbox.center()
+        if outer.contains(centre) and not hole.contains(centre):
+            shapes.erase(shape)
+            erased += 1
+    assert erased > 0
+
+
+def cut_across(layout, cell, tech, layer, outer, hole):
+    x = hole.center().x + 1
+    shapes = cell.shapes(layout.layer(*tech.layer(layer)))
+    kept = db.Region(shapes) - db.Region(db.DBox(x, outer.bottom, x + tech.grid, hole.bottom).to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(kept)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("none", None),
+    ("label", None),
+    ("via", "the n+ ring in its own n-well reaches no port of S through metal, only the label S on itself"),
+    ("via and label", "the n+ ring in its own n-well is tied to no labelled net"),
+    ("second label", "the n+ ring in its own n-well is tied to DA, S, not one net"),
+    ("metal1 cut", "the n+ ring in its own n-well is not closed on Metal1"),
+    ("activ cut", "its own n-well holds no n+ ring around it"),
+], ids=["none", "label", "via", "via_and_label", "second_label", "metal1_cut", "activ_cut"])
+def test_own_well_of_a_source_body_pair(tech, tmp_path, change, message):
+    layout, cell, _ = draw(Path("tests/cases/ppair_a64.toml"), tech)
+    outer, hole = inner_ring(layout, cell, tech)
+
+    # Edit the inner ring
+    if change in ("label", "via and label"):
+        erase_labels(layout, cell, tech, "S")
+    if change in ("via", "via and label"):
+        erase_vias(layout, cell, tech, outer, hole)
+    if change == "second label":
+        where = db.DTrans(db.DVector(hole.center().x, (hole.top + outer.top) / 2))
+        cell.shapes(layout.layer(*tech.layer("Metal1.text"))).insert(db.DText("DA", where))
+    if change.endswith(" cut"):
+        cut_across(layout, cell, tech, change.split()[0].capitalize() + ".drawing", outer, hole)
+    found, problems = checks.check_guard_rings(write(layout, tmp_path, "ppair_a64"), tech)
+    print(change, found, problems)
+    if message is None:
+        assert problems == [] and found == ["pmos group of 10 in an n-well ring tied to VDD, its own n-well tied to S"]
+    else:
+        assert found == [] and len(problems) == 1 and message in problems[0]
+
+
+@pytest.mark.parametrize("inner_wired, extra_net, extra_wired, passes", [
+    (True, "S", False, True), (False, "S", True, True), (False, "DA", False, False)],
+    ids=["inner_wired", "extra_wired", "neither"])
+def test_any_wired_ring_in_the_own_well_passes(tech, tmp_path, inner_wired, extra_net, extra_wired, passes):
+    layout, cell, primitive = draw(Path("tests/cases/ppair_a64.toml"), tech)
+    outer, hole = inner_ring(layout, cell, tech)
+    if not inner_wired:
+        erase_vias(layout, cell, tech, outer, hole)
+
+    # Second n+ ring in the same n-well, around the inner one
+    extra = devices.guard_ring(cell, tech, outer.enlarged(0.3, 0.3), extra_net, kind="n")
+    if extra_wired:
+        trunk = primitive.port("S").box.center().x
+        route.via_stack(cell, tech, trunk, (extra.hole.top + extra.outer.top) / 2, "Metal1", "Metal3")
+    flat = checks.Flat(layout, cell, tech)
+    well = flat("NWell.drawing").interacting(checks.mos_channels(flat))
+    assert (db.Region(extra.outer.to_itype(layout.dbu)) - well).is_empty()
+
+    found, problems = checks.check_guard_rings(write(layout, tmp_path, "ppair_a64"), tech)
+    print(inner_wired, extra_net, extra_wired, found, problems)
+    if passes:
+        assert problems == [] and found[0].endswith(", its own n-well tied to S")
+    else:
+        # The innermost ring is the one reported
+        assert found == [] and len(problems) == 1
+        assert "reaches no port of S through metal, only the label S on itself" in problems[0]
+
+
+# Rows of one device each
+
+def rows_of_one_device(tech, tmp_path, patterns):
+    primitive = build.check_parameters(build.read_case(Path("tests/cases/pmirror_1to1_a256.toml")))
+    assert len(primitive.patterns) == len(patterns)
+    primitive.patterns = patterns
+    layout = db.Layout()
+    layout.dbu = 0.001
+    primitive.draw(layout, tech)
+    return write(layout, tmp_path, primitive.name)
+
+
+@pytest.mark.parametrize("patterns", [["BBBB", "AAAA"], ["AAAA", "BBBB"]], ids=["a_over_b", "b_over_a"])
+def test_rows_of_one_device_are_apart(tech, tmp_path, patterns):
+    path = rows_of_one_device(tech, tmp_path, patterns)
+    schematic = "schematics/pmirror_1to1_a256.spice"
+
+    # Same x centroid for both devices, so only the rows set them apart
+    groups, _ = checks.schematic_mos(schematic)
+    layout, fingers = checks.mos_fingers(path, groups, tech)
+    centres = {}
+    for drain in ("DA", "DB"):
+        boxes = [finger["box"] for finger in fingers if finger["sides"] == sorted([drain, "S"])]
+        assert len(boxes) == 8
+        centres[drain] = db.DPoint(sum(box.center().x for box in boxes) / 8 * layout.dbu,
+                                   sum(box.center().y for box in boxes) / 8 * layout.dbu)
+    print(patterns, centres)
+    assert centres["DA"].x == pytest.approx(centres["DB"].x)
+    assert (centres["DA"].y > centres["DB"].y) == (patterns[1] == "AAAA")
+
+    figures, problems = checks.check_mos_array(path, schematic, tech)
+    print(figures, problems)
+    assert figures["offset"] == pytest.approx(abs(centres["DA"].y - centres["DB"].y))
+    assert len(problems) == 1 and "channel centroids of DA and DB are" in problems[0]
+
+
+def test_centroids_apart_in_y_are_caught(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/mos_centroid_x_only.patch")
+    apart = "tests/test_mos_array.py::test_rows_of_one_device_are_apart"
+    failed = failed_tests(copy, apart, "tests/test_mos_array.py::test_centroid_limit_is_one_grid_step")
+    assert sorted(failed) == [f"{apart}[a_over_b]", f"{apart}[b_over_a]"]
 
 
 # The check against other schematics and broken inputs
@@ -341,6 +503,10 @@ FAULTS = [
     ("tests/faults/mirror_units_swapped.patch", "mos-array", "nmirror_1to1_a16", "channel centroids of DA and DB are"),
     ("tests/faults/nwell_ring_open.patch", "guard-rings", "pmirror_1to1_a64",
      "lies in no n-well ring that is closed on Activ"),
+    ("tests/faults/pair_well_tie_open.patch", "guard-rings", "ppair_a64",
+     "its own n-well reaches no port of S through metal, only the label S on itself"),
+    ("tests/faults/pair_well_tie_open.patch", "guard-rings", "ppair_a252",
+     "its own n-well reaches no port of S through metal, only the label S on itself"),
 ]
 
 

@@ -159,7 +159,7 @@ pmirror_1to1_a64 is the size of the reference's distribution mirror (8 um by 8 u
 
 ### Own check of the MOS arrays
 
-`python3 -m avegap.checks mos-array build/gds/CELL.gds` traces S, the drains and the gates from their port labels through the drawn metal and vias down to the contacts on each diffusion strip and poly head. Each finger's group is the drain net on one side of its channel, and its gate must be that group's gate in the schematic. Fingers whose gate and both strips are on S are dummies. The check then requires the schematic's finger count and finger size for each group, the schematic's number of dummies, a dummy at both ends of every row, and channel centroids of A and B within one grid step (5 nm). LVS sees none of the order, so a mirror whose first two units are exchanged (tests/faults/mirror_units_swapped.patch) passes LVS and fails this check, 4760 nm apart. The guard-ring check finds NMOS and PMOS channels as matched groups too, and holds them to a p+ ring on VSS and an n-well ring on VDD.
+`python3 -m avegap.checks mos-array build/gds/CELL.gds` traces S, the drains and the gates from their port labels through the drawn metal and vias down to the contacts on each diffusion strip and poly head. Each finger's group is the drain net on one side of its channel, and its gate must be that group's gate in the schematic. Fingers whose gate and both strips are on S are dummies. The check then requires the schematic's finger count and finger size for each group, the schematic's number of dummies, a dummy at both ends of every row, and channel centroids of A and B within one grid step (5 nm) in the plane, so a mirror drawn with all of A in one row and all of B in the next fails (8060 nm apart for pmirror_1to1_a256). LVS sees none of the order, so a mirror whose first two units are exchanged (tests/faults/mirror_units_swapped.patch) passes LVS and fails this check, 4760 nm apart. The guard-ring check finds NMOS and PMOS channels as matched groups too, and holds them to a p+ ring on VSS and an n-well ring on VDD. An n-well ring counts only where its Activ lies in NWell. When the n-well of a PMOS group is not the VDD ring's, as in a pair with `body = "source"`, the check also requires a closed n+ ring in that well whose metal reaches a port label off the ring itself, because the ring's own S label names the well without tying it. Without the via stack from the S trunk to the inner ring (tests/faults/pair_well_tie_open.patch), this check fails, and signoff's LVS reports the port S open because the two S labels of the cell are not connected.
 
 ### Mirror and pair figures
 
