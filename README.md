@@ -155,7 +155,7 @@ The schematics are typed out by schematics/mos_array.py from the same case files
 | ppair_a64 | pmos, body S | 4 and 4 fingers, 4 um by 4 um | 64 um2 | 1 | 59.00 um by 18.34 um | 1082.06 um2 |
 | ppair_a252 | pmos, body S | 8 and 8 fingers, 6.3 um by 5 um | 252 um2 | 2 | 69.00 um by 31.62 um | 2181.78 um2 |
 
-pmirror_1to1_a64 is the size of the reference's distribution mirror (8 um by 8 um a device), and ppair_a252 that of its op-amp input pair. Note that the reference's schematic draws the pair as ten fingers of 5 um, which no common-centroid order of two-finger units can place, so the reference's layout will use the eight fingers of 6.3 um (50.4 um, 0.8% wider) and its schematic must change with it.
+pmirror_1to1_a64 and ppair_a252 do not fit the reference as drawn now, whose mirror units are 16 um by 16 um in 4 fingers and whose op-amp input devices are 280 um by 10 um in 28 fingers.
 
 ### Own check of the MOS arrays
 
@@ -259,7 +259,7 @@ bandgap_ref is a current-mode (Banba) reference. Q1 is four npn13G2 units in par
 |---|---|---|
 | VDD | supply | 3.0 V to 3.6 V |
 | VSS | ground | substrate and core ground |
-| VREF | analog output | 0.800 V after calibration, to a high-impedance input |
+| VREF | analog output | 0.800 V after calibration, to a high-impedance input of at most 10 pF, the load of the start-up figures |
 | VREFGND | analog ground | bottom of the R2 ladder, tied to VSS outside the block |
 | IZTC | current output | 5 uA sourced from VDD |
 | TRIM_MAG[4:0] | digital input | magnitude code, static at VDD or VSS |
@@ -425,6 +425,8 @@ These figures are from `signoff run signoff/bandgap_ref.toml` on the schematic (
 | stability (own, printed) | at least 45 deg | 62.09 deg (64.84 at tt, 67.36 at ff_hot) | ss_cold |
 | startup_release (printed) | 60% to 85% | 65.1% (72.1% at tt, 70.8% at ss_cold) | ff_hot |
 | startup_current (printed) | none | 3.69 uA to 4.42 uA (4.05 at tt, 12.8% of the supply current) | the three corners |
+
+VREF is an unbuffered tap of R2, so a larger capacitance on it slows the start-up and can take the settling past its limit.
 
 After calibration, the same run gives:
 
